@@ -1,0 +1,46 @@
+PYTHON ?= .venv/bin/python
+KLAYOUT ?= klayout
+CELLS = $(basename $(notdir $(wildcard cells/spice/*.spice)))
+
+# The shell's PDK names another kit; the kit's .spiceinit reads these.
+export PDK_ROOT = /opt/pdk
+export PDK = ihp-sg13g2
+
+.PHONY: all library views extract test pictures signoff check clean
+
+all: library
+
+library:
+	$(PYTHON) -m wilt.build
+
+# copy the built views over the committed ones
+views: library
+	cp build/views/spice/*.spice cells/spice/
+	cp build/views/lef/*.lef cells/lef/
+	cp build/views/verilog/*.v cells/verilog/
+
+extract: library
+	signoff extract signoff/wilt.toml
+
+test: extract
+	$(PYTHON) -m pytest -q
+
+pictures: library
+	mkdir -p build/pictures
+	for cell in $(CELLS); do \
+	  $(KLAYOUT) -zz -r scripts/render.py -rd gds=build/gds/$$cell.gds -rd png=build/pictures/$$cell.png || exit 1; \
+	done
+
+signoff: library
+	signoff run signoff/wilt.toml
+
+# the test command of the README and of CI
+check:
+	scripts/step build $(MAKE) --no-print-directory library
+	scripts/step extract signoff extract signoff/wilt.toml
+	scripts/step pytest $(PYTHON) -m pytest -q
+	scripts/step pending cat signoff/pending
+	scripts/step signoff signoff run signoff/wilt.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,106 @@
+Design review
+=============
+
+We keep one row for each failing case found against the plan. The first
+thirteen come from the review of the first plan. A row whose test belongs to
+a part not built yet names its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - An nMOS Activ at 1.49 um beside a kit cell, whose NWell reaches 0.24 um
+       into the slice from 1.75 um, is 0.26 um from that well. NW_d needs
+       0.31 um.
+     - blocks sign-off
+     - Well line at 1.75 um, nMOS band up to 1.44 um, pMOS band from 2.06 um.
+       The template refuses a band that breaks NW_d or NW_c.
+     - signoff ``drc`` and ``abutment`` on every slice; ``tests/test_template.py``
+       refuses a band top 5 nm past NW_d
+   * - 2
+     - A folded series stack splits its internal node into two diffusion
+       islands, so extraction finds two branches where the schematic has one.
+     - blocks sign-off
+     - The sizer records the folding. Every finger of a device joins the same
+       two nets, a split internal node is listed as strapped, and the slice
+       joins its islands with Metal1. Schematic and slice read the same
+       network.
+     - ``tests/test_checks.py`` compares device and node counts of schematic
+       and extraction for every cell; signoff ``lvs``
+   * - 3
+     - The compound gate needs four pMOS fingers for B, C and D but two nMOS
+       fingers for A, B and C.
+     - blocks a central cell
+     - Each band has its own finger count. The fingers of one input share a
+       window of poly columns and a poly bar with one gate contact in row B.
+     - wilt_oaoi211_1 through signoff ``drc`` and ``lvs`` comes with that cell
+       (``plan:cell:wilt_oaoi211_1``)
+   * - 4
+     - A ring of an odd number of stages plus the NAND2 enable has an even
+       number of inversions and latches.
+     - wrong result
+     - An even number of stages, at least ten, plus the enable.
+     - inversion count test, with the rings (``plan:structure:ring-inversions``)
+   * - 5
+     - A divider sized for 100 kHz at the lowest supply puts hundreds of MHz on
+       an analog pad.
+     - wrong result
+     - Divide by 256 with a divide-by-8 tap; the ring at least twice as slow
+       as the flip-flop's toggle limit.
+     - divider ratio test, with the divider (``plan:structure:divider``)
+   * - 6
+     - OpenROAD's repair and clock-tree steps stop without a buffer cell.
+     - blocks sign-off
+     - The central block is placed and routed by our own script without them.
+     - signoff ``routed``, pending as ``wilt:routed``
+   * - 7
+     - A ring period predicted from identical slice loads misses the full ring
+       by about 9 %.
+     - wrong result
+     - Predict stage by stage with each stage's own extracted load.
+     - the ring period rows (``plan:study:ring-period:*``)
+   * - 8
+     - A characteriser run on a compiler fault stops with an error, which
+       signoff counts as no catch.
+     - blocks sign-off
+     - A fault build stops after schematic, GDS, LEF and Verilog.
+     - fault build test, with the faults (``plan:fault:*``)
+   * - 9
+     - Flip-flop characterisation with 5 by 5 constraint tables breaks the CI
+       budget.
+     - costly
+     - 3 by 3 constraint tables, one bracketing run, four bisection steps.
+     - run budget test, with the characteriser (``plan:characterise``)
+   * - 10
+     - Pins on a 0.42 um grid from each slice's edge fall off the Metal2
+       tracks, and OpenROAD keeps violations it cannot clear.
+     - blocks sign-off
+     - Pins on column centres, spanning two points of the 0.42 um grid. The
+       template refuses an off-grid pin.
+     - ``tests/test_template.py`` refuses a pin 5 nm off the grid; the
+       router's own case comes with the router (``plan:router``)
+   * - 11
+     - Pins 0.15 um from the right edge of some slice widths come 0.16 um
+       from an abutted neighbour's pin.
+     - blocks sign-off
+     - Removed with row 10: column-centred pins keep 0.28 um across any edge.
+     - signoff ``abutment``
+   * - 12
+     - An enabled ring never settles and has no Verilog model, so it cannot
+       pass ``logic``.
+     - blocks sign-off
+     - Each ring gets a bench and spec rows; the chain gets a Verilog model.
+     - with the rings (``plan:structure:ring_*``)
+   * - 13
+     - A 1.2 V pad input on a diffusion in the 0.25 V domain forward-biases a
+       junction.
+     - wrong result on silicon
+     - Pad inputs enter the low-supply domain at an input inverter, and the
+       flip-flop takes D at a gate.
+     - with the die (``plan:die:pad-inputs``)

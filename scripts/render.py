@@ -1,0 +1,26 @@
+# klayout -zz -r scripts/render.py -rd gds=FILE -rd png=FILE
+import pya
+
+COLOURS = {
+    (31, 0): 0xb0b0b0, (1, 0): 0x00a000, (14, 0): 0xe8d080, (5, 0): 0xd00000,
+    (6, 0): 0x000000, (8, 0): 0x0060ff, (19, 0): 0x00d0d0, (10, 0): 0xff00ff,
+    (189, 4): 0x404040,
+}
+
+view = pya.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+index = view.load_layout(gds, False)
+layout = view.cellview(index).layout()
+for (layer, datatype), colour in COLOURS.items():
+    node = pya.LayerPropertiesNode()
+    node.source = f"{layer}/{datatype}@{index + 1}"
+    node.fill_color = colour
+    node.frame_color = colour
+    node.dither_pattern = 0 if (layer, datatype) in ((6, 0), (19, 0)) else 5
+    if (layer, datatype) == (189, 4):
+        node.dither_pattern = 1
+    view.insert_layer(view.end_layers(), node)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 1200)

@@ -1,0 +1,51 @@
+# WILT
+
+WILT (Weak-Inversion Logic Testchip) is a small cell library and test die on
+IHP SG13G2. Each cell starts as a Boolean expression in `wilt/catalogue.py`.
+The compiler derives its pull-down network and the dual pull-up, the sizer
+matches stacks to the unit inverter, and the slice generator draws the cell
+with gdstk in a template of 3.78 um rows. The views (SPICE, LEF, Verilog)
+are written from the same cell and committed under `cells/`. The GDS stays in
+`build/`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every catalogue cell: `build/gds/`, `build/views/`, `build/records/` |
+| `make check` | the test command: build, `signoff extract`, pytest, print `signoff/pending`, `signoff run signoff/wilt.toml` |
+| `make views` | copies the built views over `cells/`, for a commit |
+| `make pictures` | renders each slice with `klayout -zz` to `build/pictures/CELL.png` |
+
+`.ci/run` makes a venv, installs the package with its test extra from PyPI
+and calls `make check`, printing each step's time.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| Python 3.11 with gdstk, numpy, pytest | generator, views, tests |
+| ngspice 45 and the kit's models | the drive ratio bench |
+| KLayout | pictures |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, originality, abutment, logic and rebuilt views |
+
+Only `SIGNOFF PASS`, the last line of `signoff run signoff/wilt.toml`, is
+signed off. Items not met yet stand in `signoff/pending`, one row each.
+
+Extraction is `signoff extract`, which runs Magic. We do not use klayout-pex,
+which needs Python 3.12.
+
+Our scripts set `PDK_ROOT=/opt/pdk` and `PDK=ihp-sg13g2` themselves, since the
+machine's shell names another kit.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `wilt/logic` | expression parser, networks, sizing and folding |
+| `wilt/layout` | template, primitives, slice placement and routing |
+| `wilt/views` | SPICE, LEF and Verilog writers |
+| `cells/` | committed views, generated |
+| `signoff/` | `wilt.toml`, the locked `wilt.limits.toml`, `pending` |
+| `doc/` | template, design review |
+| `tests/` | pytest, `cases/`, `fixtures/`, `faults/` |
