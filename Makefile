@@ -6,7 +6,7 @@ CELLS = $(basename $(notdir $(wildcard cells/spice/*.spice)))
 export PDK_ROOT = /opt/pdk
 export PDK = ihp-sg13g2
 
-.PHONY: all library views extract test pictures signoff check clean
+.PHONY: all library views extract test check-logic pictures signoff check clean
 
 all: library
 
@@ -24,6 +24,11 @@ extract: library
 
 test: extract
 	$(PYTHON) -m pytest -q
+
+# the compiler's own tests, which the planted faults must fail
+check-logic:
+	$(PYTHON) -m wilt.logic.switch; switch=$$?; $(PYTHON) -m pytest -q tests/test_sizing.py; sizing=$$?; \
+	test $$switch -eq 0 -a $$sizing -eq 0
 
 pictures: library
 	mkdir -p build/pictures

@@ -32,15 +32,17 @@ a part not built yet names its row in ``signoff/pending``.
        joins its islands with Metal1. Schematic and slice read the same
        network.
      - ``tests/test_checks.py`` compares device and node counts of schematic
-       and extraction for every cell; signoff ``lvs``
+       and extraction for every catalogue cell, wilt_nand2_1, wilt_aoi21_1 and
+       wilt_oaoi211_1 among them with strapped nodes; signoff ``lvs``
    * - 3
      - The compound gate needs four pMOS fingers for B, C and D but two nMOS
        fingers for A, B and C.
      - blocks a central cell
      - Each band has its own finger count. The fingers of one input share a
        window of poly columns and a poly bar with one gate contact in row B.
-     - wilt_oaoi211_1 through signoff ``drc`` and ``lvs`` comes with that cell
-       (``plan:cell:wilt_oaoi211_1``)
+     - wilt_oaoi211_1 (two nMOS and four pMOS fingers for B and C) through
+       signoff ``drc``, ``lvs`` and ``abutment``; its fingered widths by hand
+       in ``tests/cases/sizing.toml``, run by ``tests/test_sizing.py``
    * - 4
      - A ring of an odd number of stages plus the NAND2 enable has an even
        number of inversions and latches.
@@ -70,7 +72,8 @@ a part not built yet names its row in ``signoff/pending``.
        signoff counts as no catch.
      - blocks sign-off
      - A fault build stops after schematic, GDS, LEF and Verilog.
-     - fault build test, with the faults (``plan:fault:*``)
+     - ``tests/test_faults.py`` applies each compiler fault to a copy and
+       requires its build to exit zero with every view; signoff ``faults``
    * - 9
      - Flip-flop characterisation with 5 by 5 constraint tables breaks the CI
        budget.

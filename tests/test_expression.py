@@ -1,4 +1,3 @@
-import itertools
 import tomllib
 from pathlib import Path
 
@@ -98,31 +97,3 @@ def test_duality(case):
     cell = compile_cell(case["expression"], r=case["r"])
     assert dual(cell.pdn) == cell.pun
     assert dual(cell.pun) == cell.pdn
-
-
-def conducts(devices, rail, levels):
-    # Nets reached from the rail through devices that are on
-    reached, grown = {rail}, True
-    while grown:
-        grown = False
-        for device in devices:
-            on = levels[device.gate] == (device.kind == "nmos")
-            ends = {device.upper, device.lower}
-            if on and ends & reached and not ends <= reached:
-                reached |= ends
-                grown = True
-    return "Y" in reached
-
-
-@pytest.mark.parametrize("case", EXPRESSIONS, ids=[case["name"] for case in EXPRESSIONS])
-def test_function(case):
-    # The expression evaluated by Python, independent of our parser
-    text = case["expression"].replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    cell = compile_cell(case["expression"], r=case["r"])
-    nmos = [device for device in cell.devices if device.kind == "nmos"]
-    pmos = [device for device in cell.devices if device.kind == "pmos"]
-    for values in itertools.product([False, True], repeat=len(cell.inputs)):
-        levels = dict(zip(cell.inputs, values))
-        y = eval(text, {}, dict(levels))
-        assert conducts(pmos, "VDD", levels) == y
-        assert conducts(nmos, "VSS", levels) == (not y)

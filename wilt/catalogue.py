@@ -18,6 +18,8 @@ class Entry:
 CELLS = [
     Entry("wilt_inv_1", "!A"),
     Entry("wilt_nand2_1", "!(A & B)"),
+    Entry("wilt_aoi21_1", "!(A1 & A2 | B1)"),
+    Entry("wilt_oaoi211_1", "!(D | A & (B | C))"),
 ]
 
 
