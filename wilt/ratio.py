@@ -7,13 +7,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+from wilt import tech
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "drive_ratio.sp"
 WORKDIR = ROOT / "build" / "ratio"
 
-PDK_ROOT = "/opt/pdk"
-PDK = "ihp-sg13g2"
-SPICEINIT = Path(PDK_ROOT) / PDK / "libs.tech" / "ngspice" / ".spiceinit"
+PDK_ROOT = str(tech.PDK_ROOT)
+PDK = tech.KIT
+SPICEINIT = tech.PDK_ROOT / PDK / "libs.tech" / "ngspice" / ".spiceinit"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 
