@@ -351,7 +351,6 @@ class Router:
                         return False
                     self.shapes.append(shape)
                 self.shapes.append(prim.contact(x, track.y, rail))
-                region.placed = (x, track.name)
         return True
 
     # TERMINALS
@@ -654,7 +653,7 @@ def route(placement, template, g, columns, cell):
     return router
 
 
-def draw_slice(name, cell, template=TEMPLATE, limit=None):
+def draw_slice(name, cell, template=TEMPLATE):
     template.check()
     g = _g()
     placements = [place(p, template, g) for p in candidates(cell)]
@@ -674,8 +673,6 @@ def draw_slice(name, cell, template=TEMPLATE, limit=None):
                     best = (width, placement, router)
                 break
         tried += 1
-        if limit and tried >= limit:
-            break
     if best is None:
         raise LayoutError(f"{name}: no placement could be routed ({tried} tried)")
     columns, placement, router = best
