@@ -58,8 +58,9 @@ The kit's cells are smaller for two reasons.
 - Every diffusion region that carries a net out of the band gets a contact,
   so most gates sit at the contacted pitch of 0.51 um.
 
-wilt_aoi21_1 has a diffusion break in its pMOS. A break-free order of its
-nine pMOS fingers exists, but it needs three pMOS tracks, and fingers of
-0.915 um leave contacts only on two of them.
+wilt_aoi21_1 has a diffusion break in its pMOS. The placer has 32
+candidates whose nine pMOS fingers share one diffusion, the narrowest
+estimated at 5.19 um, and the router completed none of them with one spare
+column. Fingers of 0.915 um leave contacts on two pMOS tracks only.
 
 The kit has no single-stage cell for !(D | A & (B | C)).
