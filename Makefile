@@ -1,16 +1,23 @@
-PYTHON ?= .venv/bin/python
+VENV = .venv
+PYTHON ?= $(VENV)/bin/python
 KLAYOUT ?= klayout
 CELLS = $(basename $(notdir $(wildcard cells/spice/*.spice)))
 
 # The shell's PDK names another kit; the kit's .spiceinit reads these.
-export PDK_ROOT = /opt/pdk
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 export PDK = ihp-sg13g2
 
 .PHONY: all library views extract test check-logic pictures signoff check clean
 
 all: library
 
-library:
+# made only when missing, so a fault copy keeps the venv it was given
+$(VENV):
+	python3 -m venv $(VENV) && $(VENV)/bin/pip install -q --disable-pip-version-check -e ".[test]" \
+	  || { rm -rf $(VENV); exit 1; }
+
+library: | $(VENV)
 	$(PYTHON) -m wilt.build
 
 # copy the built views over the committed ones
@@ -22,11 +29,11 @@ views: library
 extract: library
 	signoff extract signoff/wilt.toml
 
-test: extract
+test: extract | $(VENV)
 	$(PYTHON) -m pytest -q
 
 # the compiler's own tests, which the planted faults must fail
-check-logic:
+check-logic: | $(VENV)
 	$(PYTHON) -m wilt.logic.switch; switch=$$?; $(PYTHON) -m pytest -q tests/test_sizing.py; sizing=$$?; \
 	test $$switch -eq 0 -a $$sizing -eq 0
 
@@ -40,7 +47,7 @@ signoff: library
 	signoff run signoff/wilt.toml
 
 # the test command of the README and of CI
-check:
+check: | $(VENV)
 	scripts/step build $(MAKE) --no-print-directory library
 	scripts/step extract signoff extract signoff/wilt.toml
 	scripts/step pytest $(PYTHON) -m pytest -q

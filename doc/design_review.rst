@@ -31,9 +31,9 @@ a part not built yet names its row in ``signoff/pending``.
        two nets, a split internal node is listed as strapped, and the slice
        joins its islands with Metal1. Schematic and slice read the same
        network.
-     - ``tests/test_checks.py`` compares device and node counts of schematic
-       and extraction for every catalogue cell, wilt_nand2_1, wilt_aoi21_1 and
-       wilt_oaoi211_1 among them with strapped nodes; signoff ``lvs``
+     - signoff ``lvs`` on every catalogue cell, wilt_nand2_1, wilt_aoi21_1 and
+       wilt_oaoi211_1 among them with strapped nodes. A pytest of device and
+       node counts was withdrawn because it repeated what ``lvs`` checks.
    * - 3
      - The compound gate needs four pMOS fingers for B, C and D but two nMOS
        fingers for A, B and C.
@@ -72,8 +72,9 @@ a part not built yet names its row in ``signoff/pending``.
        signoff counts as no catch.
      - blocks sign-off
      - A fault build stops after schematic, GDS, LEF and Verilog.
-     - ``tests/test_faults.py`` applies each compiler fault to a copy and
-       requires its build to exit zero with every view; signoff ``faults``
+     - signoff ``faults``, which plants each patch in a copy, builds it and
+       judges the catch. A pytest that built each patched copy was withdrawn
+       because it repeated that check.
    * - 9
      - Flip-flop characterisation with 5 by 5 constraint tables breaks the CI
        budget.

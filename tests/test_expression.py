@@ -11,7 +11,8 @@ EXPRESSIONS = tomllib.loads((CASES / "sizing.toml").read_text())["case"]
 
 # REFUSED FORMS
 @pytest.mark.parametrize("text, term", [
-    ("!(A ^ B)", "'^'"),
+    ("!(A ^ B)", "'^' at column 5"),
+    ("^!(A & B)", "'^' at column 1"),
     ("!(a & B)", "'a'"),
     ("!(A & !B)", "'!B'"),
     ("!!A", "'!A'"),

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from wilt import catalogue
+from wilt.build import compile_entry
 from wilt.logic import Device, compile_cell
 from wilt.logic import switch
 from wilt.logic.switch import SwitchError, check_switch_level
@@ -30,7 +31,7 @@ NAND2 = [("MN_A", "A", "Y", "n1"), ("MN_B", "B", "n1", "VSS"),
 # GOOD NETWORKS
 @pytest.mark.parametrize("entry", catalogue.CELLS, ids=[entry.name for entry in catalogue.CELLS])
 def test_catalogue(entry):
-    cell = catalogue.compile_entry(entry)
+    cell = compile_entry(entry)
     assert check_switch_level(cell) == 2 ** len(cell.inputs)
 
 
@@ -50,7 +51,7 @@ def test_folded_branches():
 def test_main(capsys):
     assert switch.main() == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines == [f"{entry.name}  {2 ** len(catalogue.compile_entry(entry).inputs)} vectors  ok"
+    assert lines == [f"{entry.name}  {2 ** len(compile_entry(entry).inputs)} vectors  ok"
                      for entry in catalogue.CELLS]
 
 

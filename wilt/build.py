@@ -3,16 +3,22 @@ import json
 import sys
 from pathlib import Path
 
-from wilt import catalogue
+from wilt import catalogue, tech
 from wilt.layout.gds import write_gds
 from wilt.layout.slice import draw_slice
+from wilt.logic import compile_cell
 from wilt.views.lef import write_lef
 from wilt.views.spice import ports, write_spice
 from wilt.views.verilog import write_verilog
 
 
+def compile_entry(entry):
+    return compile_cell(entry.expression, r=entry.r, drive=entry.drive, taper=entry.taper,
+                        wn=catalogue.WN)
+
+
 def build_cell(entry, out):
-    cell = catalogue.compile_entry(entry)
+    cell = compile_entry(entry)
     drawn = draw_slice(entry.name, cell)
     write_gds(drawn, out / "gds" / f"{entry.name}.gds")
     views = {
@@ -43,7 +49,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     names = args.cells or [c.name for c in catalogue.CELLS]
     for name in names:
-        record = build_cell(catalogue.entry(name), args.out)
+        try:
+            record = build_cell(catalogue.entry(name), args.out)
+        except tech.KitError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
         print(f"{name:18s} {record['columns']:3d} columns  {record['area_um2']:7.3f} um2  "
               f"order {' '.join(record['order'])}")
     return 0

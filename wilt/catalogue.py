@@ -29,7 +29,3 @@ def entry(name):
             return cell
     raise KeyError(f"{name} is not in the catalogue")
 
-
-def compile_entry(cell):
-    from wilt.logic import compile_cell
-    return compile_cell(cell.expression, r=cell.r, drive=cell.drive, taper=cell.taper, wn=WN)

@@ -5,19 +5,9 @@ from pathlib import Path
 import gdstk
 
 from wilt import tech
-from wilt.layout.template import TEMPLATE
 
 # Coordinates agree when they round to the same nanometre
 TOLERANCE = 0.0005
-
-METALS = {
-    "Metal1": (tech.METAL1, tech.METAL1_PIN, tech.METAL1_TEXT),
-    "Metal2": (tech.METAL2, tech.METAL2_PIN, tech.METAL2_TEXT),
-    "Metal3": (tech.METAL3, tech.METAL3_PIN, tech.METAL3_TEXT),
-}
-TEXT_LAYERS = {text: metal for metal, (_, _, text) in METALS.items()}
-MOS_MODELS = (tech.NMOS, tech.PMOS)
-RAILS = (("VDD", "POWER"), ("VSS", "GROUND"))
 
 
 class CheckError(ValueError):
@@ -43,9 +33,6 @@ class Pin:
     use: str = ""
     shape: str = ""
     rects: list = field(default_factory=list)
-
-    def on(self, metal):
-        return [r[1:] for r in self.rects if r[0] == metal]
 
 
 @dataclass
@@ -205,23 +192,6 @@ def _shapes(top, pair):
     return [p for p in top.get_polygons() if (p.layer, p.datatype) == pair]
 
 
-def _inside(point, polygon):
-    """Point in polygon, edges included to the tolerance."""
-    x, y = point
-    points = polygon.points
-    inside = False
-    for (ax, ay), (bx, by) in zip(points, list(points[1:]) + [points[0]]):
-        dx, dy = bx - ax, by - ay
-        length = (dx * dx + dy * dy) ** 0.5
-        t = ((x - ax) * dx + (y - ay) * dy) / (length * length) if length else 0.0
-        t = min(max(t, 0.0), 1.0)
-        if ((ax + t * dx - x) ** 2 + (ay + t * dy - y) ** 2) ** 0.5 < TOLERANCE:
-            return True
-        if (ay > y) != (by > y) and x < ax + (y - ay) * dx / dy:
-            inside = not inside
-    return inside
-
-
 def _pair_of(top, lef_path):
     macro = one_macro(lef_path)
     if macro.name != top.name:
@@ -230,6 +200,7 @@ def _pair_of(top, lef_path):
 
 
 # BOUNDARY
+# Signoff's lef and drc checks pass a slice with no prBoundary, or with it on 189/0.
 def check_boundary(gds_path, lef_path):
     top = read_top(gds_path)
     macro = _pair_of(top, lef_path)
@@ -253,140 +224,13 @@ def check_boundary(gds_path, lef_path):
 
 
 # RAILS
+# Signoff's lef and abutment checks pass rails without SHAPE ABUTMENT.
 def check_rails(lef_path):
     macro = one_macro(lef_path)
-    cell = macro.name
-    width, height = macro.size
-    rail = TEMPLATE.rail_width
-    for name, use in RAILS:
+    for name in tech.RAILS.values():
         pin = macro.pins.get(name)
         if pin is None:
-            raise CheckError(f"{cell}: LEF has no PIN {name}")
-        if pin.use != use:
-            raise CheckError(f"{cell}: PIN {name} has USE {pin.use or 'none'}, not {use}")
+            raise CheckError(f"{macro.name}: LEF has no PIN {name}")
         if pin.shape != "ABUTMENT":
-            raise CheckError(f"{cell}: PIN {name} has SHAPE {pin.shape or 'none'}, not ABUTMENT")
-        centre = height if name == "VDD" else 0.0
-        wanted = (0.0, centre - rail / 2, width, centre + rail / 2)
-        rects = pin.on("Metal1")
-        if not any(_same(r, wanted) for r in rects):
-            found = "; ".join(f"{_text(r)} ({r[3] - r[1]:.3f} tall)" for r in rects) or "none"
-            raise CheckError(f"{cell}: PIN {name} has no Metal1 RECT {_text(wanted)} "
-                             f"({rail:.3f} tall, full width); found {found}")
-    return True
-
-
-# LABELS
-def check_labels(gds_path, lef_path):
-    top = read_top(gds_path)
-    macro = _pair_of(top, lef_path)
-    cell = top.name
-    shapes = {}
-    labelled = set()
-    for label in top.get_labels():
-        metal = TEXT_LAYERS.get((label.layer, label.texttype))
-        if metal is None:
-            continue
-        drawing, purpose, text = METALS[metal]
-        for pair in (drawing, purpose):
-            if pair not in shapes:
-                shapes[pair] = _shapes(top, pair)
-        name = label.text
-        point = tuple(label.origin)
-        where = f"{cell}: label {name} on {_layer(text)} at ({point[0]:.3f}, {point[1]:.3f})"
-        pin = macro.pins.get(name)
-        if pin is None:
-            raise CheckError(f"{where} has no PIN {name} in the LEF")
-        if not any(_inside(point, p) for p in shapes[drawing]):
-            raise CheckError(f"{where} is on no {_layer(drawing)} shape")
-        holders = [_rectangle(p) for p in shapes[purpose] if _inside(point, p)]
-        if not holders:
-            raise CheckError(f"{where} is on no {_layer(purpose)} shape")
-        if any(h and _same(h, r) for h in holders for r in pin.on(metal)):
-            labelled.add(name)
-            continue
-        for other in macro.pins.values():
-            if any(h and _same(h, r) for h in holders for r in other.on(metal)):
-                raise CheckError(f"{where} is on the {metal} shape of PIN {other.name}")
-        found = "; ".join(_text(h) if h else "a polygon" for h in holders)
-        raise CheckError(f"{where} is on {_layer(purpose)} {found}, "
-                         f"which is no {metal} RECT of PIN {name}")
-    missing = [name for name in macro.pins if name not in labelled]
-    if missing:
-        raise CheckError(f"{cell}: LEF PIN {', '.join(missing)} has no label on its pin shape")
-    return True
-
-
-# NETLISTS
-def netlist_counts(path, cell):
-    """MOS device count and node names of one subcircuit.
-
-    Reads the schematic form and the flat extracted form alike. Capacitors
-    are skipped; any other element would change the counts unseen, so it
-    is refused.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"netlist {path} not found")
-    lines = []
-    for number, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        text = raw.strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not lines:
-                raise CheckError(f"{path.name} line {number}: continuation of nothing: {raw}")
-            lines[-1][1] += " " + text[1:]
-            continue
-        lines.append([number, text])
-
-    devices, nodes = 0, set()
-    found, inside = False, False
-    for number, text in lines:
-        words = text.split()
-        key = words[0].lower()
-        here = f"{path.name} line {number}"
-        if key == ".subckt":
-            if inside or len(words) < 2:
-                raise CheckError(f"{here}: unexpected .subckt: {text}")
-            inside = words[1] == cell
-            if inside:
-                if found:
-                    raise CheckError(f"{here}: second .subckt {cell}")
-                found = True
-                nodes.update(w for w in words[2:] if "=" not in w and w.lower() != "params:")
-        elif key == ".ends":
-            inside = False
-        elif key in (".include", ".end"):
-            pass
-        elif key[0] == "c" and len(words) >= 4:
-            pass
-        elif key[0] in "xm":
-            positional = [w for w in words if "=" not in w]
-            model = positional[-1]
-            terminals = positional[1:-1]
-            if model.lower() not in MOS_MODELS:
-                raise CheckError(f"{here}: {words[0]} is {model}, not a MOS device: {text}")
-            if len(terminals) != 4:
-                raise CheckError(f"{here}: {words[0]} has {len(terminals)} terminals, not 4: {text}")
-            if inside:
-                devices += 1
-                nodes.update(terminals)
-        else:
-            raise CheckError(f"{here}: unparsed line: {text}")
-    if not found:
-        raise CheckError(f"{path.name}: no .subckt {cell}")
-    return devices, nodes
-
-
-def check_counts(schematic, extracted, cell):
-    devices_s, nodes_s = netlist_counts(schematic, cell)
-    devices_e, nodes_e = netlist_counts(extracted, cell)
-    problems = []
-    if devices_s != devices_e:
-        problems.append(f"{devices_s} MOS devices in the schematic, {devices_e} extracted")
-    if len(nodes_s) != len(nodes_e):
-        problems.append(f"{len(nodes_s)} nodes in the schematic, {len(nodes_e)} extracted")
-    if problems:
-        raise CheckError(f"{cell}: " + "; ".join(problems))
+            raise CheckError(f"{macro.name}: PIN {name} has SHAPE {pin.shape or 'none'}, not ABUTMENT")
     return True

@@ -13,9 +13,6 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "drive_ratio.sp"
 WORKDIR = ROOT / "build" / "ratio"
 
-PDK_ROOT = str(tech.PDK_ROOT)
-PDK = tech.KIT
-SPICEINIT = tech.PDK_ROOT / PDK / "libs.tech" / "ngspice" / ".spiceinit"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 
@@ -57,14 +54,14 @@ def bench_deck(vdd, corner="tt", temp=25, width=None):
 
 def kit_environment():
     # The shell's PDK points the kit's .spiceinit at another kit's models.
-    return dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK, OMP_NUM_THREADS="1")
+    return dict(os.environ, PDK_ROOT=str(tech.PDK_ROOT), PDK=tech.KIT, OMP_NUM_THREADS="1")
 
 
 def run_deck(deck, folder, name="bench.sp"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(deck)
-    shutil.copyfile(SPICEINIT, folder / ".spiceinit")
+    shutil.copyfile(tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     try:
         result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=kit_environment(),
                                 capture_output=True, text=True)
@@ -139,7 +136,7 @@ def main(argv=None):
     try:
         rows = [(vdd, *measure_currents(vdd, args.corner, args.temp, args.workdir, args.width))
                 for vdd in args.vdd]
-    except RatioError as error:
+    except (RatioError, tech.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"{'vdd (V)':>8}  {'idn (A/um)':>11}  {'idp (A/um)':>11}  {'r':>6}")

@@ -1,10 +1,11 @@
 import json
+import math
 import os
 from functools import lru_cache
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
-PDK_ROOT = Path(os.environ.get("WILT_PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 # LAYERS
 # (layer, datatype) as in the kit's layer table
@@ -42,15 +43,28 @@ GRID = 0.005
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 
+# rail of each network
+RAILS = {"nmos": "VSS", "pmos": "VDD"}
+
+
+class KitError(RuntimeError):
+    pass
+
 
 class RuleError(KeyError):
     pass
 
 
+def kit_root():
+    root = PDK_ROOT / KIT
+    if not root.is_dir():
+        raise KitError(f"no {KIT} kit at {root} (PDK_ROOT is {PDK_ROOT})")
+    return root
+
+
 @lru_cache(maxsize=None)
 def rule_table_path():
-    return (PDK_ROOT / KIT / "libs.tech" / "klayout" / "tech" / "drc"
-            / "rule_decks" / "sg13g2_tech_default.json")
+    return kit_root() / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
 
 
 @lru_cache(maxsize=None)
@@ -65,15 +79,12 @@ def _rules(path):
     return table
 
 
-_DEFAULT = str(rule_table_path())
-
-
 def rule(name, path=None):
     """Value of a rule, by the name the kit's DRC deck reads it under.
 
     The deck names Metal2 to Metal5 rules Mn_* and Via2 to Via4 rules Vn_*.
     """
-    table = _rules(str(path) if path else _DEFAULT)
+    table = _rules(str(path or rule_table_path()))
     if name not in table:
         raise RuleError(f"rule {name} not in {path or rule_table_path()}")
     return float(table[name])
@@ -84,5 +95,4 @@ def snap(value):
 
 
 def snap_up(value):
-    import math
     return round(math.ceil(value / GRID - 1e-6) * GRID, 6)

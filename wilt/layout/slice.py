@@ -8,9 +8,10 @@ from wilt import tech
 from wilt.layout import primitives as prim
 from wilt.layout.primitives import Label, Shape, box
 from wilt.layout.template import TEMPLATE
-from wilt.tech import rule, snap
+from wilt.tech import RAILS, rule, snap
 
-RAILS = {"n": "VSS", "p": "VDD"}
+# bands are named by the first letter of their devices' kind
+BANDS = {kind[0]: kind for kind in RAILS}
 
 
 class LayoutError(ValueError):
@@ -187,7 +188,7 @@ def place(placement, template, g):
         for region in chain.regions:
             counts[region.net] = counts.get(region.net, 0) + 1
         for region in chain.regions:
-            region.contact = (region.net in ("Y", RAILS[chain.band])
+            region.contact = (region.net in ("Y", RAILS[BANDS[chain.band]])
                               or counts[region.net] > 1
                               or region.left is None or region.right is None)
 
@@ -335,7 +336,7 @@ class Router:
     # FIXED PARTS
     def rails_and_straps(self):
         for band, chain in self.p.chains.items():
-            rail = RAILS[band]
+            rail = RAILS[BANDS[band]]
             track = self.tracks[self.track_index[band + "0"]]
             for region in chain.regions:
                 if region.net != rail:

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from wilt.logic.expression import ExpressionError, parse_expression, read_expression_file
 from wilt.logic.network import Leaf, Parallel, Series, dual, wire
 from wilt.logic.sizing import Device, fold, progressive, size
+from wilt.tech import RAILS
 
 __all__ = [
     "Cell", "Device", "ExpressionError", "Leaf", "Parallel", "Series",
@@ -41,7 +42,7 @@ def compile_cell(expression, r, drive=1.0, taper=None, wn=0.74,
 
     # PDN THEN PUN
     devices, nets = [], []
-    networks = (("nmos", pdn, 1.0, "VSS", band_n), ("pmos", pun, r, "VDD", band_p))
+    networks = (("nmos", pdn, 1.0, RAILS["nmos"], band_n), ("pmos", pun, r, RAILS["pmos"], band_p))
     for kind, tree, unit, rail, band in networks:
         units = size(tree, unit * drive)
         if taper is not None:

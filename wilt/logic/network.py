@@ -45,12 +45,6 @@ def dual(tree):
     return join(kind, [dual(child) for child in tree.children])
 
 
-def leaves(tree):
-    if isinstance(tree, Leaf):
-        return [tree.pin]
-    return [pin for child in tree.children for pin in leaves(child)]
-
-
 def stack(tree):
     """Pins of the longest series chain, the first one found on a tie."""
     if isinstance(tree, Leaf):

@@ -3,10 +3,11 @@ import itertools
 import re
 import sys
 
+from wilt.tech import RAILS
+
 PIN = re.compile(r"[A-Z][A-Z0-9_]*")
 WORD = re.compile(r"\w+")
 CHARACTER = re.compile(r"[^A-Z0-9_!&|() ]")
-RAILS = {"nmos": "VSS", "pmos": "VDD"}
 MAX_PINS = 6
 
 # Python's own grammar of not, and, or and names, nothing else
@@ -156,7 +157,8 @@ def check_switch_level(cell, expression=None):
 
 # CATALOGUE
 def main():
-    from wilt.catalogue import CELLS, compile_entry
+    from wilt.build import compile_entry
+    from wilt.catalogue import CELLS
     for entry in CELLS:
         try:
             count = check_switch_level(compile_entry(entry), entry.expression)

@@ -13,7 +13,7 @@ def write_spice(name, cell):
              f".subckt {name} {' '.join(ports(cell))}"]
     for device in cell.devices:
         model = tech.NMOS if device.kind == "nmos" else tech.PMOS
-        body = "VSS" if device.kind == "nmos" else "VDD"
+        body = tech.RAILS[device.kind]
         for finger in range(device.fingers):
             lines.append(f"X{device.name}_{finger} {device.upper} {device.gate} {device.lower} {body} "
                          f"{model} w={device.finger_width:.3f}u l=0.13u ng=1 m=1")

@@ -8,6 +8,18 @@ with gdstk in a template of 3.78 um rows. The views (SPICE, LEF, Verilog)
 are written from the same cell and committed under `cells/`. The GDS stays in
 `build/`.
 
+## First build
+
+```
+git clone <this repository> wilt && cd wilt
+make          # makes .venv from pyproject.toml if missing, then builds every cell
+make check    # the test command
+```
+
+`make` needs python3 (3.11) and PyPI for the venv, and the kit under
+`PDK_ROOT` (default `/opt/pdk`). A kit that is not there stops the build with
+the path it looked in.
+
 ## Commands
 
 | Command | What it does |
@@ -17,8 +29,8 @@ are written from the same cell and committed under `cells/`. The GDS stays in
 | `make views` | copies the built views over `cells/`, for a commit |
 | `make pictures` | renders each slice with `klayout -zz` to `build/pictures/CELL.png` |
 
-`.ci/run` makes a venv, installs the package with its test extra from PyPI
-and calls `make check`, printing each step's time.
+`.ci/run` starts from a clean venv (`make .venv`) and calls `make check`,
+printing each step's time.
 
 ## Tools
 
@@ -35,8 +47,8 @@ signed off. Items not met yet stand in `signoff/pending`, one row each.
 Extraction is `signoff extract`, which runs Magic. We do not use klayout-pex,
 which needs Python 3.12.
 
-Our scripts set `PDK_ROOT=/opt/pdk` and `PDK=ihp-sg13g2` themselves, since the
-machine's shell names another kit.
+The Makefile sets `PDK=ihp-sg13g2` itself, since the machine's shell names
+another kit, and passes `PDK_ROOT` on from the environment.
 
 ## Layout
 
