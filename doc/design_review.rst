@@ -2,8 +2,9 @@ Design review
 =============
 
 We keep one row for each failing case found against the plan. The first
-thirteen come from the review of the first plan. A row whose test belongs to
-a part not built yet names its row in ``signoff/pending``.
+thirteen come from the review of the first plan, and rows 14 and 15 from a
+second reading of it. A row whose test belongs to a part not built yet names
+its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -53,8 +54,8 @@ a part not built yet names its row in ``signoff/pending``.
      - A divider sized for 100 kHz at the lowest supply puts hundreds of MHz on
        an analog pad.
      - wrong result
-     - Divide by 256 with a divide-by-8 tap; the ring at least twice as slow
-       as the flip-flop's toggle limit.
+     - Divide by 256 with a divide-by-64 tap for low supplies (row 14); the
+       ring at least twice as slow as the flip-flop's toggle limit.
      - divider ratio test, with the divider (``plan:structure:divider``)
    * - 6
      - OpenROAD's repair and clock-tree steps stop without a buffer cell.
@@ -108,3 +109,27 @@ a part not built yet names its row in ``signoff/pending``.
      - Pad inputs enter the low-supply domain at an input inverter, and the
        flip-flop takes D at a gate.
      - with the die (``plan:die:pad-inputs``)
+   * - 14
+     - At 0.2 V a divide-by-8 tap toggles every 62.5 us, about the time the
+       output buffer needs to charge the pad and a 10 pF probe. With one edge
+       three times weaker the pad never reaches VDD_DUT / 2 and the tester
+       counts nothing. Buffer time and ring stage delay scale together below
+       threshold, so every low supply has the same problem.
+     - wrong result on silicon
+     - The low-supply tap is divide-by-64. A bench drives the selected tap
+       through the buffer into the pad model plus 10 pF at 0.2 V at tt, ss and
+       sf, and the pad must come within 10 % of both rails in every half
+       period of the weaker edge.
+     - the buffer bench's spec row, with the die (``plan:die:output-buffer``)
+   * - 15
+     - A divider stage with D on Q instead of Q_N matches LVS, because the
+       structure netlist is the schematic, and no ring row looks past the ring
+       node. The die shows only divided outputs, so a dead divider ships. The
+       toggle margin was held only at 1.2 V, so a first stage that misses
+       edges at 0.3 V miscounts unseen.
+     - wrong result on silicon
+     - Rows at the divider outputs: the first two stages divide by exactly 2
+       from preset states at every study supply and at the die's lowest, and
+       a netlist test holds every later stage's D on its own Q_N and its clock
+       on the stage before. The toggle margin is held at every study supply.
+     - the divider rows of each ring (``plan:structure:divider``)
