@@ -29,7 +29,7 @@ views: library
 extract: library
 	signoff extract signoff/wilt.toml
 
-test: extract | $(VENV)
+test: extract
 	$(PYTHON) -m pytest -q
 
 # the compiler's own tests, which the planted faults must fail
