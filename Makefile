@@ -2,13 +2,14 @@ VENV = .venv
 PYTHON ?= $(VENV)/bin/python
 KLAYOUT ?= klayout
 CELLS = $(basename $(notdir $(wildcard cells/spice/*.spice)))
+KIT_CELLS = sg13g2_inv_1 sg13g2_nand2_1
 
 # The shell's PDK names another kit; the kit's .spiceinit reads these.
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all library views extract test check-logic pictures signoff check clean
+.PHONY: all library views extract characterise kit-comparison test check-logic pictures signoff check clean
 
 all: library
 
@@ -21,15 +22,25 @@ library: | $(VENV)
 	$(PYTHON) -m wilt.build
 
 # copy the built views over the committed ones
-views: library
+views: characterise
 	cp build/views/spice/*.spice cells/spice/
 	cp build/views/lef/*.lef cells/lef/
 	cp build/views/verilog/*.v cells/verilog/
+	mkdir -p cells/lib && cp build/lib/*.lib cells/lib/
 
+# the kit cells are extracted for the comparison and its cross-check test
 extract: library
 	signoff extract signoff/wilt.toml
+	signoff extract signoff/wilt.toml $(KIT_CELLS)
 
-test: extract
+# Liberty of every locked corner, then the Verilog with its specify delays
+characterise: extract
+	$(PYTHON) -m wilt.characterise
+
+kit-comparison: extract
+	$(PYTHON) -m wilt.characterise.compare --report doc/reports/kit_comparison.txt
+
+test: characterise
 	$(PYTHON) -m pytest -q
 
 # the compiler's own tests, which the planted faults must fail
@@ -50,6 +61,8 @@ signoff: library
 check: | $(VENV)
 	scripts/step build $(MAKE) --no-print-directory library
 	scripts/step extract signoff extract signoff/wilt.toml
+	scripts/step extract-kit signoff extract signoff/wilt.toml $(KIT_CELLS)
+	scripts/step characterise $(PYTHON) -m wilt.characterise
 	scripts/step pytest $(PYTHON) -m pytest -q
 	scripts/step pending cat signoff/pending
 	scripts/step signoff signoff run signoff/wilt.toml

@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from wilt.ratio import BENCH, RatioError, measure_currents, measure_ratio, parse_values, run_deck
+from wilt.ngspice import SimulationError, parse_values, run_deck
+from wilt.ratio import BENCH, RatioError, measure_currents, measure_ratio
 
 NAMES = ("idn_per_um", "idp_per_um")
 
@@ -69,30 +70,30 @@ def test_pmos_current_matches_capacitor_charge(tmp_path):
 @pytest.mark.parametrize("value", ["2.1169#6e-04", "nan", "", "2.116956e-04 A"])
 def test_garbled_value_is_refused(value):
     output = f"idn_per_um = 4.011361e-04\nidp_per_um = {value}\n"
-    with pytest.raises(RatioError, match="garbled value for idp_per_um"):
+    with pytest.raises(SimulationError, match="garbled value for idp_per_um"):
         parse_values(output, NAMES)
 
 
 def test_missing_value_is_refused():
     output = "idn_per_um = 4.011361e-04\nNote: Simulation executed from .control section\n"
-    with pytest.raises(RatioError, match="no value for idp_per_um"):
+    with pytest.raises(SimulationError, match="no value for idp_per_um"):
         parse_values(output, NAMES)
 
 
 def test_repeated_value_is_refused():
     output = "idn_per_um = 4.011361e-04\nidn_per_um = 4.011361e-04\nidp_per_um = 2.116956e-04\n"
-    with pytest.raises(RatioError, match="2 values for idn_per_um"):
+    with pytest.raises(SimulationError, match="2 values for idn_per_um"):
         parse_values(output, NAMES)
 
 
 def test_failed_run_is_refused(tmp_path):
-    with pytest.raises(RatioError, match="ngspice exited with status 1.*nokit.lib"):
+    with pytest.raises(SimulationError, match="ngspice exited with status 1.*nokit.lib"):
         run_deck("* missing include\n.include nokit.lib\n.end\n", tmp_path)
 
 
 def test_run_without_value_is_refused(tmp_path):
     deck = "* no print\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint idn_per_um\n.endc\n.end\n"
-    with pytest.raises(RatioError, match="no value for idn_per_um.*not available"):
+    with pytest.raises(SimulationError, match="no value for idn_per_um.*not available"):
         parse_values(run_deck(deck, tmp_path), NAMES)
 
 

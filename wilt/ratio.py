@@ -1,13 +1,11 @@
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from wilt import tech
+from wilt.ngspice import SimulationError, parse_values, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "drive_ratio.sp"
@@ -16,7 +14,7 @@ WORKDIR = ROOT / "build" / "ratio"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 
-class RatioError(RuntimeError):
+class RatioError(SimulationError):
     pass
 
 
@@ -48,58 +46,6 @@ def bench_deck(vdd, corner="tt", temp=25, width=None):
     deck = _replace_line(deck, r"^\.lib\s+cornerMOSlv\.lib\s+\S+\s*$",
                          f".lib cornerMOSlv.lib mos_{corner}", "cornerMOSlv.lib")
     return deck
-
-
-# NGSPICE RUN
-
-def kit_environment():
-    # The shell's PDK points the kit's .spiceinit at another kit's models.
-    return dict(os.environ, PDK_ROOT=str(tech.PDK_ROOT), PDK=tech.KIT, OMP_NUM_THREADS="1")
-
-
-def run_deck(deck, folder, name="bench.sp"):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / name).write_text(deck)
-    shutil.copyfile(tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    try:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=kit_environment(),
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise RatioError("ngspice is not on PATH") from None
-    output = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(output)
-    if result.returncode != 0:
-        raise RatioError(f"ngspice exited with status {result.returncode} in {folder}"
-                         f"{_first_error(output)}")
-    return output
-
-
-def _first_error(output):
-    for line in output.splitlines():
-        if "error" in line.lower() or "warning" in line.lower():
-            return f": {line.strip()}"
-    return ""
-
-
-# PARSING
-
-def parse_values(output, names):
-    values = {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$", output, flags=re.MULTILINE)
-        if not found:
-            raise RatioError(f"ngspice printed no value for {name}{_first_error(output)}")
-        if len(found) > 1:
-            raise RatioError(f"ngspice printed {len(found)} values for {name}, expected one")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise RatioError(f"garbled value for {name}: {found[0]!r}") from None
-        if not math.isfinite(value):
-            raise RatioError(f"garbled value for {name}: {found[0]!r}")
-        values[name] = value
-    return values
 
 
 # MEASUREMENT
@@ -136,7 +82,7 @@ def main(argv=None):
     try:
         rows = [(vdd, *measure_currents(vdd, args.corner, args.temp, args.workdir, args.width))
                 for vdd in args.vdd]
-    except (RatioError, tech.KitError) as error:
+    except (SimulationError, tech.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"{'vdd (V)':>8}  {'idn (A/um)':>11}  {'idp (A/um)':>11}  {'r':>6}")

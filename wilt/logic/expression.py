@@ -114,6 +114,17 @@ def inversions(term):
     return found + [inner for operand in operands for inner in inversions(operand)]
 
 
+def evaluate(term, values):
+    """Truth of a parsed term, values mapping each pin to a bool."""
+    operator, operands, _ = term
+    if operator == "pin":
+        return bool(values[operands])
+    if operator == "!":
+        return not evaluate(operands[0], values)
+    results = [evaluate(operand, values) for operand in operands]
+    return all(results) if operator == "&" else any(results)
+
+
 def parse_expression(text, pins=None):
     """Parse one cell expression, returning (inputs, pdn).
 

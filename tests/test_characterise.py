@@ -1,0 +1,357 @@
+import math
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from liberty_tables import arc, table
+from wilt import tech
+from wilt.catalogue import CELLS
+from wilt.characterise import CharacteriseError
+from wilt.characterise.__main__ import main
+from wilt.characterise.arcs import Arc, arcs_of
+from wilt.characterise.bench import (ARC_VALUES, Point, arc_figures, check_ports, models_path,
+                                     read_ports)
+from wilt.characterise.corners import (LIMITS, LOADS_PF, SLEWS_NS, Corner, grid, read_corners,
+                                       round_scale)
+from wilt.characterise.library import Subject, arc_tables, run_count, worst
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "characterise"
+EXTRACTED = ROOT / "build" / "extracted"
+
+VDD = 1.2
+TYPICAL = Corner("typ_1p20V_25C", "tt", VDD, 25.0)
+INVERTER_PORTS = ("A", "Y", "VDD", "VSS")
+# pin low, pin high; far above a real cell's, so that it shows in the energy
+LEAKAGE = (1e-6, 2e-6)
+
+
+def inverter_point():
+    return Point("wilt_inv_1", str(EXTRACTED / "wilt_inv_1.spice"), INVERTER_PORTS, TYPICAL, "A",
+                 "negative_unate", (), 0.18, 0.015, (2, 2), 1.0, 1.0)
+
+
+def arc_values(**changes):
+    # input rise, output fall first; then input fall, output rise
+    values = dict(delay_up=50e-12, delay_down=60e-12, slew_up=40e-12, slew_down=45e-12,
+                  charge_up=-4.6e-15, charge_down=4.6e-15, supply_up=-5e-15, supply_down=-25e-15,
+                  out_up=0.0, out_down=VDD)
+    assert set(values) == set(ARC_VALUES)
+    values.update(changes)
+    return values
+
+
+@pytest.fixture
+def nokit(tmp_path, monkeypatch):
+    # PDK_ROOT holds only another kit, so ihp-sg13g2 is missing
+    root = tmp_path / "pdk"
+    (root / "nokit").mkdir(parents=True)
+    monkeypatch.setattr(tech, "PDK_ROOT", root)
+    return root
+
+
+@pytest.fixture
+def build(tmp_path):
+    folder = tmp_path / "build"
+    (folder / "records").mkdir(parents=True)
+    (folder / "records" / "wilt_inv_1.json").write_text('{"area_um2": 7.2576}\n')
+    return folder
+
+
+# SETTLING
+
+@pytest.mark.parametrize("name, rail", [("out_up", 0.0), ("out_down", VDD)])
+def test_output_off_its_rail_is_refused(name, rail):
+    level = abs(rail - 0.0101 * VDD)
+    with pytest.raises(CharacteriseError, match=rf"not within 1% of {rail:g} V"):
+        arc_figures(inverter_point(), arc_values(**{name: level}), LEAKAGE)
+
+
+@pytest.mark.parametrize("name, rail", [("out_up", 0.0), ("out_down", VDD)])
+def test_output_near_its_rail_passes(name, rail):
+    level = abs(rail - 0.0099 * VDD)
+    assert arc_figures(inverter_point(), arc_values(**{name: level}), LEAKAGE)
+
+
+# SLEW
+
+@pytest.mark.parametrize("name", ["slew_up", "slew_down"])
+def test_zero_slew_is_refused(name):
+    with pytest.raises(CharacteriseError, match="slew 0 s is not positive"):
+        arc_figures(inverter_point(), arc_values(**{name: 0.0}), LEAKAGE)
+
+
+@pytest.mark.parametrize("name", ["slew_up", "slew_down"])
+def test_tiny_slew_passes(name):
+    assert arc_figures(inverter_point(), arc_values(**{name: 1e-15}), LEAKAGE)
+
+
+# INPUT CHARGE
+
+@pytest.mark.parametrize("name, charge, edge", [("charge_up", 1e-21, "rise"),
+                                                ("charge_down", -1e-21, "fall")])
+def test_input_charge_of_wrong_sign_is_refused(name, charge, edge):
+    with pytest.raises(CharacteriseError, match=f"on the input's {edge} has the wrong sign"):
+        arc_figures(inverter_point(), arc_values(**{name: charge}), LEAKAGE)
+
+
+# ENERGY
+
+@pytest.mark.parametrize("name, energy", [
+    # 1.2 V * (5 fC - 1 uA * 0.2 ns - 2 uA * 1.1 ns)
+    ("fall_energy", 3.12e-15),
+    # 1.2 V * (25 fC - 2 uA * 0.21 ns - 1 uA * 1.09 ns) - 15 fF * (1.2 V)^2
+    ("rise_energy", 6.588e-15),
+])
+def test_energy_is_less_leakage_and_load(name, energy):
+    # window 1.3 ns, input at 50 % after 0.15 ns
+    assert arc_figures(inverter_point(), arc_values(), LEAKAGE)[name] == pytest.approx(energy)
+
+
+# CORNERS
+
+CORNER = '[[corner]]\nname = "typ_1p20V_25C"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n'
+
+
+def limits_file(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("text, message", [
+    (CORNER.replace("temp = 25\n", ""), "corner 1 has no temp"),
+    (CORNER.replace('"tt"', '"typ"'), "corner typ_1p20V_25C has unknown process 'typ'"),
+    ('kind = "cells"\n', "names no corner"),
+    (CORNER.replace("[[corner]]", "[[corner]"), "is not TOML"),
+], ids=["missing key", "unknown process", "no corner", "garbled"])
+def test_bad_limits_are_refused(tmp_path, text, message):
+    with pytest.raises(CharacteriseError, match=re.escape(message)):
+        read_corners(limits_file(tmp_path, text))
+
+
+def test_missing_limits_are_refused(tmp_path):
+    path = tmp_path / "limits.toml"
+    with pytest.raises(CharacteriseError, match=re.escape(f"no limits file at {path}")):
+        read_corners(path)
+
+
+def test_text_supply_is_refused(tmp_path):
+    path = limits_file(tmp_path, CORNER.replace("vdd = 1.2", 'vdd = "1p2"'))
+    with pytest.raises(CharacteriseError, match="typ_1p20V_25C"):
+        read_corners(path)
+
+
+# SCALE
+
+@pytest.mark.parametrize("ratio", [0.0, -1.6, math.nan, math.inf])
+def test_scale_that_is_not_positive_is_refused(ratio):
+    with pytest.raises(CharacteriseError, match="is not a positive number"):
+        round_scale(ratio)
+
+
+def test_scale_keeps_two_figures():
+    assert round_scale(1.64) == 1.6
+
+
+def test_scale_rounds_as_format_does():
+    # 1.65 is stored just below itself, so it rounds down
+    assert round_scale(1.65) == float(format(1.65, ".2g")) == 1.6
+
+
+# GRID
+
+def test_grid_scales_slews_only():
+    scaled = grid(1.6)
+    assert scaled.slews == pytest.approx(tuple(slew * 1.6 for slew in SLEWS_NS))
+    assert scaled.loads == LOADS_PF
+
+
+def test_drive_scales_loads_only():
+    doubled = grid(1, drive=2)
+    assert doubled.slews == SLEWS_NS
+    assert doubled.loads == pytest.approx(tuple(2 * load for load in LOADS_PF))
+
+
+# WORST SIDE STATE
+
+def test_worst_takes_the_greater_in_either_order():
+    slow, fast = ("X", {"cell_rise": 2e-10}), ("Y", {"cell_rise": 1e-10})
+    assert worst([slow, fast], "cell_rise") is slow
+    assert worst([fast, slow], "cell_rise") is slow
+
+
+def test_worst_takes_the_first_of_equals():
+    first, second = ("X", {"cell_rise": 1e-10}), ("Y", {"cell_rise": 1e-10})
+    assert worst([first, second], "cell_rise") is first
+    assert worst([second, first], "cell_rise") is second
+
+
+# X is slower on the rise, Y on the fall. Each has the larger transition and
+# energy on the edge where it is faster, so a pick per figure would show.
+STATE_X = (("B", False),)
+STATE_Y = (("B", True),)
+FIGURES = {
+    (STATE_X, 0, 0): dict(cell_rise=3e-10, rise_transition=2e-10, rise_energy=2e-15,
+                          cell_fall=1e-10, fall_transition=4e-10, fall_energy=4e-15),
+    (STATE_Y, 0, 0): dict(cell_rise=2e-10, rise_transition=3e-10, rise_energy=3e-15,
+                          cell_fall=4e-10, fall_transition=1e-10, fall_energy=1e-15),
+}
+
+
+@pytest.mark.parametrize("states", [(STATE_X, STATE_Y), (STATE_Y, STATE_X)], ids=["XY", "YX"])
+def test_tables_take_each_edge_from_its_slowest_state(states):
+    tables = arc_tables(Arc("A", "negative_unate", states), FIGURES, (1, 1))
+    assert (tables["cell_rise"], tables["rise_transition"], tables["rise_power"]) == \
+        ([[3e-10]], [[2e-10]], [[2e-15]])
+    assert (tables["cell_fall"], tables["fall_transition"], tables["fall_power"]) == \
+        ([[4e-10]], [[1e-10]], [[1e-15]])
+
+
+# NETLIST PORTS
+
+def netlist_file(tmp_path, text):
+    path = tmp_path / "wilt_inv_1.spice"
+    path.write_text(text)
+    return path
+
+
+INVERTER = (".subckt wilt_inv_1 A Y VDD VSS\n"
+            "X0 Y A VDD VDD sg13_lv_pmos w=0.685u l=0.13u\n"
+            "X1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"
+            ".ends wilt_inv_1\n")
+
+
+def test_extracted_inverter_ports():
+    assert read_ports(EXTRACTED / "wilt_inv_1.spice", "wilt_inv_1") == INVERTER_PORTS
+
+
+def test_missing_netlist_is_refused(tmp_path):
+    path = tmp_path / "wilt_inv_1.spice"
+    with pytest.raises(CharacteriseError, match=re.escape(f"no extracted netlist at {path}")):
+        read_ports(path, "wilt_inv_1")
+
+
+@pytest.mark.parametrize("text, message", [
+    (INVERTER.replace("wilt_inv_1", "wilt_nand2_1"), "holds 0 subcircuits named wilt_inv_1"),
+    (INVERTER + INVERTER, "holds 2 subcircuits named wilt_inv_1"),
+    (INVERTER.replace(".ends wilt_inv_1\n", ""), "has no .ends"),
+], ids=["none", "two", "no ends"])
+def test_bad_netlist_is_refused(tmp_path, text, message):
+    with pytest.raises(CharacteriseError, match=re.escape(message)):
+        read_ports(netlist_file(tmp_path, text), "wilt_inv_1")
+
+
+def test_ports_end_with_their_line(tmp_path):
+    text = INVERTER.replace("VSS\n", "VSS\n* pull-up\n", 1)
+    assert read_ports(netlist_file(tmp_path, text), "wilt_inv_1") == INVERTER_PORTS
+
+
+@pytest.mark.parametrize("ports", [("A", "Y", "VDD"), ("A", "B", "Y", "VDD", "VSS"),
+                                   ("A", "Y", "VDD", "VSS", "VSS")],
+                         ids=["missing", "extra", "repeated"])
+def test_port_mismatch_is_refused(ports):
+    with pytest.raises(CharacteriseError, match="differ from the cell's A VDD VSS Y"):
+        check_ports("wilt_inv_1", ports, ["A"])
+
+
+def test_models_need_the_kit(nokit):
+    with pytest.raises((tech.KitError, CharacteriseError), match=re.escape(str(nokit / "ihp-sg13g2"))):
+        models_path()
+
+
+# COMMAND LINE
+
+def test_cli_refuses_missing_netlist(build, capsys):
+    assert main(["wilt_inv_1", "--build", str(build)]) == 1
+    netlist = (build / "extracted" / "wilt_inv_1.spice").resolve()
+    assert f"error: wilt_inv_1: no extracted netlist at {netlist}" in capsys.readouterr().err
+
+
+def test_cli_refuses_garbled_record(build, capsys):
+    (build / "records" / "wilt_inv_1.json").write_text('{"area_um2": \n')
+    assert main(["wilt_inv_1", "--build", str(build)]) == 1
+    assert "wilt_inv_1.json" in capsys.readouterr().err
+
+
+def test_failed_measurement_names_its_point_and_leaves_no_library(build, capsys):
+    (build / "extracted").mkdir()
+    shutil.copyfile(CASES / "wilt_inv_1_no_pull_down.spice", build / "extracted" / "wilt_inv_1.spice")
+    libraries = [build / "lib" / f"wilt_{corner.name}.lib" for corner in read_corners(LIMITS)]
+    libraries[0].parent.mkdir()
+    libraries[0].write_text("junk\n")
+    assert main(["wilt_inv_1", "--build", str(build), "--jobs", "2"]) == 1
+    error = capsys.readouterr().err
+    assert re.match(r"error: wilt_inv_1 A->Y \(no side input\) at typ_1p20V_25C, "
+                    r"slew \d \([0-9.]+ ns\), load \d \([0-9.]+ pF\): ", error), error
+    assert [path for path in libraries if path.exists()] == []
+
+
+# ARCS
+
+def test_oaoi211_side_states():
+    arcs = arcs_of("!(D | A & (B | C))")
+    assert [(arc.pin, len(arc.states)) for arc in arcs] == [("D", 5), ("A", 3), ("B", 1), ("C", 1)]
+    assert {arc.sense for arc in arcs} == {"negative_unate"}
+
+
+def test_pin_that_never_moves_the_output_is_refused():
+    with pytest.raises(ValueError, match="pin B never moves the output"):
+        arcs_of("!(A | A & B)")
+
+
+def test_pin_that_is_not_unate_is_refused():
+    with pytest.raises(ValueError, match="pin A of .* is not unate"):
+        arcs_of("!(A & B | !A & C)")
+
+
+# RUN BUDGET
+
+def catalogue_runs():
+    subjects = [Subject(entry.name, entry.expression, "unused.spice", 1.0) for entry in CELLS]
+    return run_count(subjects, read_corners(LIMITS))
+
+
+def test_run_count_is_within_budget():
+    assert catalogue_runs() <= 1500
+
+
+def test_run_count_is_the_hand_count():
+    # side states: inv 1, nand2 2, aoi21 1+1+3, oaoi211 5+3+1+1
+    assert catalogue_runs() == 2 * (1 + 4 + 25 * 18)
+
+
+# SPECIFY DELAYS
+
+def position(index, value):
+    found = [number for number, entry in enumerate(index) if math.isclose(entry, value, rel_tol=1e-6)]
+    assert len(found) == 1, f"{value:g} is not once in the index {index}"
+    return found[0]
+
+
+VERILOG = sorted((ROOT / "cells" / "verilog").glob("*.v"))
+SPECIFY_NOTE = re.compile(r"^\s*// (\S+\.lib) at input slew (\S+) ns and load (\S+) pF$", re.MULTILINE)
+SPECIFY_DELAY = re.compile(r"^\s*\((\w+) => Y\) = \(([0-9.]+), ([0-9.]+)\);$", re.MULTILINE)
+
+
+def test_every_cell_has_timed_verilog():
+    assert [path.stem for path in VERILOG] == sorted(entry.name for entry in CELLS)
+
+
+@pytest.mark.parametrize("verilog", VERILOG, ids=lambda path: path.stem)
+def test_specify_delays_are_the_liberty_entries(verilog):
+    text = verilog.read_text()
+    (note,) = SPECIFY_NOTE.findall(text)
+    library, slew, load = note
+    delays = SPECIFY_DELAY.findall(text)
+    assert [pin for pin, _, _ in delays] == re.findall(r"^\s*input (\w+);", text, re.MULTILINE)
+    liberty = (ROOT / "cells" / "lib" / library).read_text()
+    for pin, rise, fall in delays:
+        timing = arc(liberty, verilog.stem, pin, "timing")
+        for edge, printed in (("rise", rise), ("fall", fall)):
+            slews, loads, rows = table(timing, f"cell_{edge}")
+            value = rows[position(slews, float(slew))][position(loads, float(load))]
+            # the Verilog prints whole ps
+            assert abs(value - float(printed)) <= 0.0005 + 1e-9, (pin, edge, value, printed)

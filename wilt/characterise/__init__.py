@@ -1,0 +1,2 @@
+class CharacteriseError(RuntimeError):
+    pass

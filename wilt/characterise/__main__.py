@@ -1,0 +1,90 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from wilt import catalogue, tech
+from wilt.characterise import CharacteriseError
+from wilt.characterise.corners import LIMITS, read_corners
+from wilt.characterise.library import Subject, characterise, run_count
+from wilt.views.liberty import write_liberty
+from wilt.views.verilog import write_verilog
+
+# specify delays come from the first corner at this table point
+SPECIFY_POINT = (2, 2)
+
+
+def library_name(corner):
+    return f"wilt_{corner.name}"
+
+
+def subjects_of(names, build):
+    subjects = []
+    for name in names:
+        entry = catalogue.entry(name)
+        record = build / "records" / f"{name}.json"
+        if not record.is_file():
+            raise CharacteriseError(f"{name}: no layout record at {record} (run make library)")
+        try:
+            area = float(json.loads(record.read_text())["area_um2"])
+        except (ValueError, KeyError, TypeError) as error:
+            raise CharacteriseError(f"{name}: layout record {record} gives no area_um2 "
+                                    f"({type(error).__name__}: {error})") from None
+        netlist = (build / "extracted" / f"{name}.spice").resolve()
+        subjects.append(Subject(name, entry.expression, netlist,
+                                area, entry.drive))
+    return subjects
+
+
+def specify_timing(corner, cell):
+    i, j = SPECIFY_POINT
+    grid = cell["grid"]
+    delays = {arc["pin"]: (arc["tables"]["cell_rise"][i][j] * 1e9, arc["tables"]["cell_fall"][i][j] * 1e9)
+              for arc in cell["arcs"]}
+    return dict(library=f"{library_name(corner)}.lib", slew=grid.slews[i], load=grid.loads[j],
+                delays=delays)
+
+
+def write_atomic(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    partial.replace(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m wilt.characterise",
+                                     description="NLDM Liberty of the catalogue's cells")
+    parser.add_argument("cells", nargs="*", help="catalogue names (default: all)")
+    parser.add_argument("--build", default=Path("build"), type=Path)
+    parser.add_argument("--limits", default=LIMITS, type=Path)
+    parser.add_argument("--jobs", type=int, default=None, help="workers (default: the cores given)")
+    args = parser.parse_args(argv)
+    names = args.cells or [entry.name for entry in catalogue.CELLS]
+    outputs = []
+    try:
+        corners = read_corners(args.limits)
+        outputs = [args.build / "lib" / f"{library_name(corner)}.lib" for corner in corners]
+        for path in outputs:
+            path.unlink(missing_ok=True)
+        subjects = subjects_of(names, args.build)
+        print(f"{run_count(subjects, corners)} ngspice runs planned for {len(subjects)} cells "
+              f"at {len(corners)} corners")
+        library, scales = characterise(subjects, corners, args.build / "characterise", args.jobs)
+    except (CharacteriseError, tech.KitError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for corner, path in zip(corners, outputs):
+        write_atomic(path, write_liberty(library_name(corner), corner, library[corner.name]))
+        print(f"{path}  slew scale {scales[corner.name]:g}")
+    first = corners[0]
+    for subject in subjects:
+        cell = library[first.name][subject.name]
+        text = write_verilog(subject.name, subject.expression, timing=specify_timing(first, cell))
+        write_atomic(args.build / "views" / "verilog" / f"{subject.name}.v", text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,224 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from wilt import tech
+from wilt.characterise import CharacteriseError
+from wilt.characterise.arcs import OUTPUT, describe
+from wilt.characterise.corners import Corner
+
+SUPPLIES = ("VDD", "VSS")
+
+# thresholds of the kit's Liberty
+DELAY_SHARE = 0.5
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+
+# A window holds one input edge and the output's settling. The output must end
+# within SETTLED of its rail; the drive resistance is a generous estimate at
+# drive 1 and the first corner, scaled like the slews.
+SETTLED = 0.01
+DRIVE_RESISTANCE = 6e3
+SETTLING_CONSTANTS = 5
+INNER_CAPACITANCE = 5e-15
+LEAD_TIME = 0.1e-9
+# 400 steps keep delays and slews within 0.5 % of a run with 0.2 ps steps
+STEPS_PER_WINDOW = 400
+
+
+def models_path():
+    path = tech.kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    if not path.is_file():
+        raise CharacteriseError(f"no model file at {path}")
+    return path
+
+
+# NETLIST
+
+def read_ports(netlist, cell):
+    """Port order of the cell's subcircuit in an extracted netlist."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharacteriseError(f"{cell}: no extracted netlist at {path} (run signoff extract)")
+    text = path.read_text(errors="replace")
+    # ports end with their line; Magic writes no continuation lines
+    found = re.findall(rf"^\.subckt[ \t]+{re.escape(cell)}((?:[ \t]+[^\s=]+)*)[ \t]*$", text,
+                       flags=re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise CharacteriseError(f"{cell}: {path} holds {len(found)} subcircuits named {cell}, "
+                                f"expected one")
+    if not re.search(r"^\.ends\b", text, flags=re.MULTILINE | re.IGNORECASE):
+        raise CharacteriseError(f"{cell}: {path} has no .ends")
+    return tuple(found[0].split())
+
+
+def check_ports(cell, ports, inputs):
+    expected = set(inputs) | {OUTPUT, *SUPPLIES}
+    if set(ports) != expected or len(ports) != len(expected):
+        raise CharacteriseError(f"{cell}: netlist ports {' '.join(ports)} differ from the cell's "
+                                f"{' '.join(sorted(expected))}")
+
+
+# ARC POINT
+
+@dataclass(frozen=True)
+class Point:
+    cell: str
+    netlist: str
+    ports: tuple
+    corner: Corner
+    pin: str
+    sense: str
+    state: tuple
+    slew: float         # ns, 20 % to 80 %
+    load: float         # pF
+    index: tuple
+    scale: float
+    drive: float
+
+    def name(self):
+        i, j = self.index
+        return (f"{self.cell} {self.pin}->{OUTPUT} ({describe(self.state)}) at {self.corner.name}, "
+                f"slew {i} ({self.slew:g} ns), load {j} ({self.load:g} pF)")
+
+
+def edges(sense):
+    """Output edges after the input's rise and after its fall."""
+    return ("fall", "rise") if sense == "negative_unate" else ("rise", "fall")
+
+
+def schedule(point):
+    ramp = point.slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+    resistance = DRIVE_RESISTANCE * point.scale / point.drive
+    settle = SETTLING_CONSTANTS * resistance * (point.load * 1e-12 + INNER_CAPACITANCE)
+    window = 2 * ramp + settle + LEAD_TIME * point.scale
+    start = LEAD_TIME * point.scale
+    step = window / STEPS_PER_WINDOW
+    # the run goes two steps past the last window, so that its end is a timepoint
+    return dict(ramp=ramp, window=window, rise_at=start, fall_at=start + window,
+                end=start + 2 * window, stop=start + 2 * window + 2 * step, step=step)
+
+
+def arc_deck(point, models):
+    vdd = point.corner.vdd
+    times = schedule(point)
+    ramp, rise_at, fall_at, end = times["ramp"], times["rise_at"], times["fall_at"], times["end"]
+    sides = dict(point.state)
+    out_up, out_down = edges(point.sense)
+    half, low, high = DELAY_SHARE * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+
+    def slew_measure(name, edge):
+        first, last = (low, high) if edge == "rise" else (high, low)
+        return (f"meas tran {name} trig v({OUTPUT}) val={first!r} {edge}=1 "
+                f"targ v({OUTPUT}) val={last!r} {edge}=1")
+
+    lines = [
+        f"* {point.name()}",
+        f".lib {models} mos_{point.corner.process}",
+        f".temp {point.corner.temp!r}",
+        f".include {point.netlist}",
+        "",
+        "* SUPPLIES AND INPUTS",
+        f"vdd VDD 0 {vdd!r}",
+        "vss VSS 0 0",
+        f"vin {point.pin} 0 pwl(0 0 {rise_at!r} 0 {rise_at + ramp!r} {vdd!r} "
+        f"{fall_at!r} {vdd!r} {fall_at + ramp!r} 0)",
+    ]
+    lines += [f"vside_{pin} {pin} 0 {vdd if value else 0.0!r}" for pin, value in sides.items()]
+    lines += [f"cload {OUTPUT} 0 {point.load!r}p",
+              f"xdut {' '.join(point.ports)} {point.cell}",
+              "",
+              "* EDGES",
+              ".control",
+              "set num_threads=1",
+              f"tran {times['step']!r} {times['stop']!r} 0 {times['step']!r}",
+              f"meas tran delay_up trig v({point.pin}) val={half!r} rise=1 "
+              f"targ v({OUTPUT}) val={half!r} {out_up}=1",
+              f"meas tran delay_down trig v({point.pin}) val={half!r} fall=1 "
+              f"targ v({OUTPUT}) val={half!r} {out_down}=1",
+              slew_measure("slew_up", out_up),
+              slew_measure("slew_down", out_down),
+              f"meas tran charge_up integ i(vin) from={rise_at!r} to={fall_at!r}",
+              f"meas tran charge_down integ i(vin) from={fall_at!r} to={end!r}",
+              f"meas tran supply_up integ i(vdd) from={rise_at!r} to={fall_at!r}",
+              f"meas tran supply_down integ i(vdd) from={fall_at!r} to={end!r}",
+              f"meas tran out_up find v({OUTPUT}) at={fall_at!r}",
+              f"meas tran out_down find v({OUTPUT}) at={end!r}",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+ARC_VALUES = ("delay_up", "delay_down", "slew_up", "slew_down", "charge_up", "charge_down",
+              "supply_up", "supply_down", "out_up", "out_down")
+
+
+def arc_figures(point, values, leakage):
+    """Delays, slews, energies and input capacitance of both output edges, in s, J and F.
+
+    Keys name the output edge (cell_rise, rise_transition, rise_energy) or the
+    input edge (input_rise_capacitance). leakage
+    holds the supply current with the pin low and with it high, from the
+    leakage run; the transient's own supply current is too noisy between edges.
+    """
+    vdd = point.corner.vdd
+    times = schedule(point)
+    window, load = times["window"], point.load * 1e-12
+    out_up, out_down = edges(point.sense)
+    low, high = leakage
+    figures = {}
+    for input_edge, out_edge, start, before, after, sign in (
+            ("up", out_up, times["rise_at"], low, high, 1),
+            ("down", out_down, times["fall_at"], high, low, -1)):
+        rail = vdd if out_edge == "rise" else 0.0
+        level = values[f"out_{input_edge}"]
+        if abs(level - rail) > SETTLED * vdd:
+            raise CharacteriseError(f"{point.name()}: output at {level:.4g} V at the end of the "
+                                    f"{window * 1e9:.3g} ns window, not within {SETTLED:.0%} "
+                                    f"of {rail:g} V")
+        delay = values[f"delay_{input_edge}"]
+        slew = values[f"slew_{input_edge}"]
+        if not slew > 0:
+            raise CharacteriseError(f"{point.name()}: output {out_edge} slew {slew:g} s is not positive")
+        charge = values[f"charge_{input_edge}"]
+        capacitance = -sign * charge / vdd
+        if not capacitance > 0:
+            raise CharacteriseError(f"{point.name()}: input charge {charge:g} C on the input's "
+                                    f"{'rise' if sign > 0 else 'fall'} has the wrong sign")
+        # leakage of the state before the output's 50 % crossing, then of the state after
+        switched = times["ramp"] / 2 + delay
+        leaked = before * switched + after * (window - switched)
+        energy = vdd * (-values[f"supply_{input_edge}"] - leaked)
+        if out_edge == "rise":
+            energy -= load * vdd ** 2
+        figures[f"cell_{out_edge}"] = delay
+        figures[f"{out_edge}_transition"] = slew
+        figures[f"{out_edge}_energy"] = energy
+        figures[f"input_{'rise' if sign > 0 else 'fall'}_capacitance"] = capacitance
+    return figures
+
+
+# LEAKAGE
+
+def leakage_deck(cell, netlist, ports, corner, states, models):
+    """One instance a state, each with its own supply and its own sources for high inputs,
+    so that the gate current of a high input counts as leakage too."""
+    lines = [f"* {cell} leakage in every input state at {corner.name}",
+             f".lib {models} mos_{corner.process}",
+             f".temp {corner.temp!r}",
+             f".include {netlist}",
+             "",
+             "vlow low 0 0",
+             "vss VSS 0 0"]
+    for number, state in enumerate(states):
+        nodes = {pin: f"high{number}" if value else "low" for pin, value in state}
+        nodes.update({OUTPUT: f"out{number}", "VDD": f"supply{number}", "VSS": "VSS"})
+        lines += [f"vdd{number} supply{number} 0 {corner.vdd!r}",
+                  f"vhigh{number} high{number} 0 {corner.vdd!r}",
+                  f"x{number} {' '.join(nodes[port] for port in ports)} {cell}"]
+    lines += ["", ".control", "set num_threads=1", "op"]
+    for number in range(len(states)):
+        lines += [f"let supply{number} = -i(vdd{number})", f"let inputs{number} = -i(vhigh{number})",
+                  f"print supply{number}", f"print inputs{number}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)

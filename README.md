@@ -5,8 +5,10 @@ IHP SG13G2. Each cell starts as a Boolean expression in `wilt/catalogue.py`.
 The compiler derives its pull-down network and the dual pull-up, the sizer
 matches stacks to the unit inverter, and the slice generator draws the cell
 with gdstk in a template of 3.78 um rows. The views (SPICE, LEF, Verilog)
-are written from the same cell and committed under `cells/`. The GDS stays in
-`build/`.
+are written from the same cell and committed under `cells/`. Our
+characteriser runs ngspice on the netlist that `signoff extract` writes and
+gives Liberty for each locked corner, and the Verilog takes its `specify`
+delays from it. The GDS stays in `build/`.
 
 ## First build
 
@@ -25,8 +27,10 @@ the path it looked in.
 | Command | What it does |
 |---|---|
 | `make` | builds every catalogue cell: `build/gds/`, `build/views/`, `build/records/` |
-| `make check` | the test command: build, `signoff extract`, pytest, print `signoff/pending`, `signoff run signoff/wilt.toml` |
-| `make views` | copies the built views over `cells/`, for a commit |
+| `make check` | the test command: build, `signoff extract`, characterise, pytest, print `signoff/pending`, `signoff run signoff/wilt.toml` |
+| `make characterise` | `build/lib/wilt_CORNER.lib` and `build/views/verilog/CELL.v` with its `specify` block |
+| `make views` | copies the built views and Liberty over `cells/`, for a commit |
+| `make kit-comparison` | characterises sg13g2_inv_1 and sg13g2_nand2_1 beside ours at the typical corner, into `doc/reports/kit_comparison.txt` |
 | `make pictures` | renders each slice with `klayout -zz` to `build/pictures/CELL.png` |
 
 `.ci/run` starts from a clean venv (`make .venv`) and calls `make check`,
@@ -37,9 +41,9 @@ printing each step's time.
 | Tool | Use |
 |---|---|
 | Python 3.11 with gdstk, numpy, pytest | generator, views, tests |
-| ngspice 45 and the kit's models | the drive ratio bench |
+| ngspice 45 and the kit's models | the drive ratio bench, characterisation |
 | KLayout | pictures |
-| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, originality, abutment, logic and rebuilt views |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, originality, abutment, logic, Liberty and arcs, and rebuilt views |
 
 Only `SIGNOFF PASS`, the last line of `signoff run signoff/wilt.toml`, is
 signed off. Items not met yet stand in `signoff/pending`, one row each.
@@ -56,8 +60,9 @@ another kit, and passes `PDK_ROOT` on from the environment.
 |---|---|
 | `wilt/logic` | expression parser, networks, sizing and folding |
 | `wilt/layout` | template, primitives, slice placement and routing |
-| `wilt/views` | SPICE, LEF and Verilog writers |
-| `cells/` | committed views, generated |
+| `wilt/views` | SPICE, LEF, Verilog and Liberty writers |
+| `wilt/characterise` | ngspice benches, tables and the kit comparison |
+| `cells/` | committed views and Liberty, generated |
 | `signoff/` | `wilt.toml`, the locked `wilt.limits.toml`, `pending` |
-| `doc/` | template, design review |
+| `doc/` | template, cells, characterisation, design review, `reports/` |
 | `tests/` | pytest, `cases/`, `fixtures/`, `faults/` |
