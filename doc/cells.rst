@@ -64,3 +64,33 @@ estimated at 5.19 um, and the router completed none of them with one spare
 column. Fingers of 0.915 um leave contacts on two pMOS tracks only.
 
 The kit has no single-stage cell for !(D | A & (B | C)).
+
+Timing against the kit
+----------------------
+
+``make kit-comparison`` extracts sg13g2_inv_1 and sg13g2_nand2_1 with
+``signoff extract`` and characterises them with our tool beside
+wilt_inv_1 and wilt_nand2_1, at typ_1p20V_25C, on the same grid. The table
+is the report of its run on 2026-12-19, committed beside this note, pin A to
+Y at an input slew of 0.06 ns and a load of 0.015 pF. Leakage is the mean
+over the input states, and energy is rise_power plus fall_power at that
+point.
+
+================  ==========  =========  =========  =========  =========  =========  ==========  =========
+Cell              Area (um²)  Rise (ps)  Fall (ps)  Slew rise  Slew fall  C(A) (fF)  Leak (pW)   E (fJ)
+================  ==========  =========  =========  =========  =========  =========  ==========  =========
+wilt_inv_1        7.26        68.1       68.6       55.3       50.6       3.82       68.8        3.73
+sg13g2_inv_1      5.44        76.3       67.8       67.6       50.7       3.09       58.0        3.53
+wilt_nand2_1      10.89       72.6       66.5       59.3       50.8       5.22       113.8       6.19
+sg13g2_nand2_1    7.26        79.2       102.5      70.3       95.5       3.31       73.7        4.79
+================  ==========  =========  =========  =========  =========  =========  ==========  =========
+
+- The kit's NAND2 falls about 30 % slower than it rises, because its
+  series nMOS keep the inverter's width. Ours doubles them to match the
+  inverter, so its edges stay within 10 % of each other, for about 1.5 times
+  the input capacitance and leakage.
+- Our inverter's pMOS is r = 1.85 units wide against the kit's 1.5, so it
+  rises faster and loads its driver more.
+
+The Liberty of all four cells at both locked corners is in ``cells/lib``,
+and the note Characterisation says how it is made.

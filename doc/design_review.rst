@@ -81,7 +81,9 @@ its row in ``signoff/pending``.
        budget.
      - costly
      - 3 by 3 constraint tables, one bracketing run, four bisection steps.
-     - run budget test, with the characteriser (``plan:characterise``)
+     - run budget test of the combinational cells (910 runs for two corners
+       against 1,500); the flip-flop's runs join it with
+       ``plan:characterise:flip-flop``
    * - 10
      - Pins on a 0.42 um grid from each slice's edge fall off the Metal2
        tracks, and OpenROAD keeps violations it cannot clear.

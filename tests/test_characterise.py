@@ -11,11 +11,12 @@ from wilt.catalogue import CELLS
 from wilt.characterise import CharacteriseError
 from wilt.characterise.__main__ import main
 from wilt.characterise.arcs import Arc, arcs_of
-from wilt.characterise.bench import (ARC_VALUES, Point, arc_figures, check_ports, models_path,
-                                     read_ports)
+from wilt.characterise.bench import (ARC_VALUES, Point, arc_deck, arc_figures, check_ports,
+                                     models_path, read_ports)
 from wilt.characterise.corners import (LIMITS, LOADS_PF, SLEWS_NS, Corner, grid, read_corners,
                                        round_scale)
 from wilt.characterise.library import Subject, arc_tables, run_count, worst
+from wilt.ngspice import parse_values, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -287,6 +288,25 @@ def test_failed_measurement_names_its_point_and_leaves_no_library(build, capsys)
     assert re.match(r"error: wilt_inv_1 A->Y \(no side input\) at typ_1p20V_25C, "
                     r"slew \d \([0-9.]+ ns\), load \d \([0-9.]+ pF\): ", error), error
     assert [path for path in libraries if path.exists()] == []
+
+
+# TIME STEP
+
+def test_step_is_fine_enough(tmp_path):
+    # the fastest slew into a mid load, where the window's steps are coarsest against the edge
+    netlist = EXTRACTED / "wilt_oaoi211_1.spice"
+    ports = read_ports(netlist, "wilt_oaoi211_1")
+    (arc, *_) = arcs_of("!(D | A & (B | C))")
+    point = Point("wilt_oaoi211_1", str(netlist), ports, TYPICAL, arc.pin, arc.sense, arc.states[0],
+                  SLEWS_NS[0], LOADS_PF[2], (0, 2), 1.0, 1.0)
+    deck = arc_deck(point, models_path())
+    fine, count = re.subn(r"^tran \S+ (\S+) 0 \S+$", r"tran 0.2p \1 0 0.2p", deck, flags=re.MULTILINE)
+    assert count == 1
+    names = ("delay_up", "delay_down", "slew_up", "slew_down")
+    coarse = parse_values(run_deck(deck, tmp_path / "coarse"), names)
+    reference = parse_values(run_deck(fine, tmp_path / "fine"), names)
+    for name in names:
+        assert coarse[name] == pytest.approx(reference[name], rel=0.005), name
 
 
 # ARCS

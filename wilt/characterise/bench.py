@@ -21,7 +21,7 @@ DRIVE_RESISTANCE = 6e3
 SETTLING_CONSTANTS = 5
 INNER_CAPACITANCE = 5e-15
 LEAD_TIME = 0.1e-9
-# 400 steps keep delays and slews within 0.5 % of a run with 0.2 ps steps
+# 400 steps keep delays and slews within 0.3 % or 0.1 ps of a run with 0.2 ps steps
 STEPS_PER_WINDOW = 400
 
 

@@ -44,7 +44,7 @@ def _folder(workdir):
     return Path(workdir) / f"worker-{os.getpid()}"
 
 
-def _leakage_job(subject, ports, corner, states, models, workdir):
+def leakage_job(subject, ports, corner, states, models, workdir):
     """Supply current and the high inputs' current of each state, in A."""
     deck = leakage_deck(subject.name, subject.netlist, ports, corner, states, models)
     names = [f"{kind}{number}" for number in range(len(states)) for kind in ("supply", "inputs")]
@@ -62,7 +62,7 @@ def _leakage_job(subject, ports, corner, states, models, workdir):
     return currents
 
 
-def _arc_job(point, models, workdir):
+def arc_job(point, models, workdir):
     try:
         return parse_values(run_deck(arc_deck(point, models), _folder(workdir)), ARC_VALUES)
     except SimulationError as error:
@@ -143,7 +143,7 @@ def characterise(subjects, corners, workdir, jobs=None, log=print):
             folder = workdir / corner.name
             states = input_states(inputs)
             key = (corner.name, subject.name)
-            futures[pool.submit(_leakage_job, subject, ports, corner, states, models, folder)] = key
+            futures[pool.submit(leakage_job, subject, ports, corner, states, models, folder)] = key
             for arc in arcs:
                 for state in arc.states:
                     for i, slew in enumerate(table_grid.slews):
@@ -153,7 +153,7 @@ def characterise(subjects, corners, workdir, jobs=None, log=print):
                                           scales[corner.name], subject.drive)
                             key = (corner.name, subject.name, arc.pin, state, i, j)
                             points[key] = point
-                            futures[pool.submit(_arc_job, point, models, folder)] = key
+                            futures[pool.submit(arc_job, point, models, folder)] = key
         done, pending = wait(futures, return_when=FIRST_EXCEPTION)
         failed = [future for future in done if future.exception() is not None]
         if failed:
