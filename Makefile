@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all library views extract characterise kit-comparison test check-logic pictures signoff check clean
+.PHONY: all library views extract characterise kit-comparison netlist block block-picture test check-logic pictures signoff check clean
 
 all: library
 
@@ -22,11 +22,12 @@ library: | $(VENV)
 	$(PYTHON) -m wilt.build
 
 # copy the built views over the committed ones
-views: characterise
+views: characterise netlist
 	cp build/views/spice/*.spice cells/spice/
 	cp build/views/lef/*.lef cells/lef/
 	cp build/views/verilog/*.v cells/verilog/
 	mkdir -p cells/lib && cp build/lib/*.lib cells/lib/
+	cp build/block/block.v flow/block/block.v
 
 # the kit cells are extracted for the comparison and its cross-check test
 extract: library
@@ -39,6 +40,35 @@ characterise: extract
 
 kit-comparison: extract
 	$(PYTHON) -m wilt.characterise.compare --report doc/reports/kit_comparison.txt
+
+# ROUTED BLOCK
+# The platform files that route.tcl reads are copied out of the flow's folder.
+FLOW_HOME ?= /opt/orfs/flow
+PLATFORM = $(FLOW_HOME)/platforms/ihp-sg13g2
+KIT_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef
+BLOCK = build/block
+
+netlist: | $(VENV)
+	$(PYTHON) flow/block/netlist.py --out $(BLOCK)/block.v
+
+block: library netlist
+	mkdir -p $(BLOCK)/platform
+	cp $(PLATFORM)/make_tracks.tcl $(PLATFORM)/pdn.tcl $(BLOCK)/platform/
+	BLOCK_OUT=$(BLOCK) THREADS=$$(nproc) UTILISATION=65 PLATFORM=$(BLOCK)/platform \
+	  TECH_LEF=$(KIT_LEF)/sg13g2_tech.lef KIT_CELL_LEF=$(KIT_LEF)/sg13g2_stdcell.lef \
+	  CELL_LEFS="$(wildcard cells/lef/*.lef)" LIBERTY=cells/lib/wilt_typ_1p20V_25C.lib \
+	  NETLIST=$(BLOCK)/block.v openroad -exit -no_init flow/block/route.tcl > $(BLOCK)/route.log 2>&1 \
+	  || { tail -30 $(BLOCK)/route.log; exit 1; }
+	grep -E "IFP-010[0-4]|DRT-0199|antenna violations|Design area" $(BLOCK)/route.log
+	grep "Total wire length =" $(BLOCK)/route.log | tail -1
+	$(PYTHON) flow/block/antennas.py $(BLOCK)/antenna.txt signoff/pending
+	$(KLAYOUT) -zz -r scripts/def2gds.py -rd routed=$(BLOCK)/routed.def -rd gds=$(BLOCK)/routed.gds \
+	  -rd lefs="$(KIT_LEF)/sg13g2_tech.lef $(KIT_LEF)/sg13g2_stdcell.lef $(abspath $(wildcard cells/lef/*.lef))" \
+	  -rd map=$(PLATFORM)/sg13g2.map \
+	  -rd cells="$(wildcard build/gds/*.gds) $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+block-picture: block
+	$(KLAYOUT) -zz -r scripts/render.py -rd gds=$(BLOCK)/routed.gds -rd png=$(BLOCK)/routed.png
 
 test: characterise
 	$(PYTHON) -m pytest -q
@@ -63,6 +93,7 @@ check: | $(VENV)
 	scripts/step extract signoff extract signoff/wilt.toml
 	scripts/step extract-kit signoff extract signoff/wilt.toml $(KIT_CELLS)
 	scripts/step characterise $(PYTHON) -m wilt.characterise
+	scripts/step block $(MAKE) --no-print-directory block
 	scripts/step pytest $(PYTHON) -m pytest -q
 	scripts/step pending cat signoff/pending
 	scripts/step signoff signoff run signoff/wilt.toml

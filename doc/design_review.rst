@@ -61,7 +61,7 @@ its row in ``signoff/pending``.
      - OpenROAD's repair and clock-tree steps stop without a buffer cell.
      - blocks sign-off
      - The central block is placed and routed by our own script without them.
-     - signoff ``routed``, pending as ``wilt:routed``
+     - signoff ``routed`` on the block of ``make block``
    * - 7
      - A ring period predicted from identical slice loads misses the full ring
        by about 9 %.
@@ -90,8 +90,9 @@ its row in ``signoff/pending``.
      - blocks sign-off
      - Pins on column centres, spanning two points of the 0.42 um grid. The
        template refuses an off-grid pin.
-     - ``tests/test_template.py`` refuses a pin 5 nm off the grid; the
-       router's own case comes with the router (``plan:router``)
+     - ``tests/test_template.py`` refuses a pin 5 nm off the grid; signoff
+       ``routed`` on the block, whose Metal2 tracks run on the column
+       centres; the router's own case comes with the router (``plan:router``)
    * - 11
      - Pins 0.15 um from the right edge of some slice widths come 0.16 um
        from an abutted neighbour's pin.

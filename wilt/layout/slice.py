@@ -745,10 +745,32 @@ def _finish(name, cell, placement, router, template, g, columns):
         "slots": placement.x,
         "columns": columns,
     }
+    record["gate_um2"], record["diffusion_um2"] = _antenna(cell.inputs, placement, g)
     pins = dict(router.pins)
     for x, net in router.used_columns.items():
         template.check_pin(x, pins[net][1], pins[net][2], width, net)
     return Slice(name, width, template.height, shapes, labels, pins, record)
+
+
+def _antenna(inputs, placement, g):
+    """Drawn gate area of each input and Activ area on Y, in um2."""
+    half = g["gate"] / 2
+    reach = g["cont"] / 2 + g["cont_activ"]
+    x = placement.x
+    gate = {pin: 0.0 for pin in inputs}
+    diffusion = 0.0
+    for chain in placement.chains.values():
+        for finger in chain.fingers:
+            gate[finger.device.gate] += finger.device.finger_width * g["gate"]
+        # Activ from gate edge to gate edge, or to the Activ edge where a segment ends.
+        # A segment joins only fingers of one width, so a region's width is its segment's.
+        for region in chain.regions:
+            if region.net != "Y":
+                continue
+            left = region.low - reach if region.left is None else x[region.left] + half
+            right = region.high + reach if region.right is None else x[region.right] - half
+            diffusion += (right - left) * region.width
+    return {pin: round(area, 4) for pin, area in gate.items()}, {"Y": round(diffusion, 4)}
 
 
 def template_shapes(width, template):

@@ -17,7 +17,12 @@ def write_lef(slice_, port_order):
     for pin in pins:
         direction = "OUTPUT" if pin == "Y" else "INPUT"
         shapes = [x for x in s.shapes if x.layer == tech.METAL2_PIN and x.net == pin]
-        lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", "    USE SIGNAL ;", "    PORT",
+        # no LAYER: the pins are on Metal2 and the gate area counts on every layer
+        if pin == "Y":
+            antenna = [f"    ANTENNADIFFAREA {s.record['diffusion_um2'][pin]:.4f} ;"]
+        else:
+            antenna = ["    ANTENNAMODEL OXIDE1 ;", f"    ANTENNAGATEAREA {s.record['gate_um2'][pin]:.4f} ;"]
+        lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", "    USE SIGNAL ;", *antenna, "    PORT",
                   "      LAYER Metal2 ;"]
         lines += [f"        {_rect(x)}" for x in shapes]
         lines += ["    END", f"  END {pin}"]

@@ -1,0 +1,66 @@
+import pytest
+
+from wilt import catalogue
+from wilt.build import build_cell, compile_entry
+from wilt.checks import read_lef
+
+CELLS = [cell.name for cell in catalogue.CELLS]
+# drawn gate length, Gat_a
+GATE = 0.13
+
+
+@pytest.fixture(scope="module")
+def out(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    for name in CELLS:
+        build_cell(catalogue.entry(name), out)
+    return out
+
+
+def lef(out, cell):
+    return out / "views" / "lef" / f"{cell}.lef"
+
+
+def antenna(path):
+    """ANTENNAGATEAREA and ANTENNADIFFAREA of each pin, keyed by (pin, keyword)."""
+    values, pin = {}, None
+    for words in (line.split() for line in path.read_text().splitlines()):
+        if words[:1] == ["PIN"]:
+            pin = words[1]
+        elif words[:1] in (["ANTENNAGATEAREA"], ["ANTENNADIFFAREA"]):
+            values[pin, words[0]] = float(words[1])
+    return values
+
+
+# HAND CHECKS
+def test_nand2_gate_area(out):
+    devices = compile_entry(catalogue.entry("wilt_nand2_1")).devices
+    area = sum(d.fingers * d.finger_width * GATE for d in devices if d.gate == "A")
+    # 2 nMOS fingers of 0.74 um and 2 pMOS fingers of 0.685 um at 0.13 um
+    assert area == pytest.approx(0.3705)
+    path = lef(out, "wilt_nand2_1")
+    assert f"    ANTENNAGATEAREA {area:.4f} ;" in path.read_text()
+    assert antenna(path)["A", "ANTENNAGATEAREA"] == 0.3705
+
+
+def test_inv_diffusion_area(out):
+    # nMOS Y 0.34 um from gate to Activ edge at 0.74 um, pMOS Y 0.38 um between gates at 0.685 um
+    assert antenna(lef(out, "wilt_inv_1"))["Y", "ANTENNADIFFAREA"] == pytest.approx(0.34 * 0.74 + 0.38 * 0.685)
+
+
+# EVERY CELL
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_pin_has_area(out, cell):
+    values = antenna(lef(out, cell))
+    inputs = compile_entry(catalogue.entry(cell)).inputs
+    assert set(values) == {(pin, "ANTENNAGATEAREA") for pin in inputs} | {("Y", "ANTENNADIFFAREA")}
+    assert all(area > 0 for area in values.values())
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_reader_reads_written_lef(out, cell):
+    (macro,) = read_lef(lef(out, cell))
+    inputs = compile_entry(catalogue.entry(cell)).inputs
+    assert macro.name == cell
+    assert set(macro.pins) == {*inputs, "Y", "VDD", "VSS"}
+    assert all(macro.pins[pin].rects for pin in (*inputs, "Y"))

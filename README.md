@@ -27,9 +27,11 @@ the path it looked in.
 | Command | What it does |
 |---|---|
 | `make` | builds every catalogue cell: `build/gds/`, `build/views/`, `build/records/` |
-| `make check` | the test command: build, `signoff extract`, characterise, pytest, print `signoff/pending`, `signoff run signoff/wilt.toml` |
+| `make check` | the test command: build, `signoff extract`, characterise, the routed block, pytest, print `signoff/pending`, `signoff run signoff/wilt.toml` |
 | `make characterise` | `build/lib/wilt_CORNER.lib` and `build/views/verilog/CELL.v` with its `specify` block |
 | `make views` | copies the built views and Liberty over `cells/`, for a commit |
+| `make block` | writes `build/block/block.v` with every row cell and places and routes it with OpenROAD into `build/block/routed.odb`, `.def` and `.gds` |
+| `make block-picture` | renders the routed block with KLayout to `build/block/routed.png` |
 | `make kit-comparison` | characterises sg13g2_inv_1 and sg13g2_nand2_1 beside ours at the typical corner, into `doc/reports/kit_comparison.txt` |
 | `make pictures` | renders each slice with `klayout -zz` to `build/pictures/CELL.png` |
 
@@ -42,8 +44,9 @@ printing each step's time.
 |---|---|
 | Python 3.11 with gdstk, numpy, pytest | generator, views, tests |
 | ngspice 45 and the kit's models | the drive ratio bench, characterisation |
-| KLayout | pictures |
-| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, originality, abutment, logic, Liberty and arcs, and rebuilt views |
+| KLayout | pictures, the routed block's GDS |
+| OpenROAD and the flow's ihp-sg13g2 platform (`FLOW_HOME`, default `/opt/orfs/flow`) | the routed block |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, originality, abutment, the routed block, logic, Liberty and arcs, and rebuilt views |
 
 Only `SIGNOFF PASS`, the last line of `signoff run signoff/wilt.toml`, is
 signed off. Items not met yet stand in `signoff/pending`, one row each.
@@ -63,6 +66,7 @@ another kit, and passes `PDK_ROOT` on from the environment.
 | `wilt/views` | SPICE, LEF, Verilog and Liberty writers |
 | `wilt/characterise` | ngspice benches, tables and the kit comparison |
 | `cells/` | committed views and Liberty, generated |
+| `flow/block` | the routed block's netlist generator, `block.v`, `route.tcl` and antenna check |
 | `signoff/` | `wilt.toml`, the locked `wilt.limits.toml`, `pending` |
-| `doc/` | template, cells, characterisation, design review, `reports/` |
+| `doc/` | template, cells, characterisation, routed block, design review, `reports/` |
 | `tests/` | pytest, `cases/`, `fixtures/`, `faults/` |
