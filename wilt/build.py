@@ -9,7 +9,6 @@ from wilt.layout.slice import draw_slice
 from wilt.logic import compile_cell
 from wilt.views.lef import write_lef
 from wilt.views.spice import ports, write_spice
-from wilt.views.verilog import write_verilog
 
 
 def compile_entry(entry):
@@ -24,7 +23,6 @@ def build_cell(entry, out):
     views = {
         "spice": (f"{entry.name}.spice", write_spice(entry.name, cell)),
         "lef": (f"{entry.name}.lef", write_lef(drawn, ports(cell))),
-        "verilog": (f"{entry.name}.v", write_verilog(entry.name, entry.expression)),
     }
     for folder, (filename, text) in views.items():
         path = out / "views" / folder / filename

@@ -81,7 +81,7 @@ def main(argv=None):
     first = corners[0]
     for subject in subjects:
         cell = library[first.name][subject.name]
-        text = write_verilog(subject.name, subject.expression, timing=specify_timing(first, cell))
+        text = write_verilog(subject.name, subject.expression, specify_timing(first, cell))
         write_atomic(args.build / "views" / "verilog" / f"{subject.name}.v", text)
     return 0
 

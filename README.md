@@ -4,8 +4,8 @@ WILT (Weak-Inversion Logic Testchip) is a small cell library and test die on
 IHP SG13G2. Each cell starts as a Boolean expression in `wilt/catalogue.py`.
 The compiler derives its pull-down network and the dual pull-up, the sizer
 matches stacks to the unit inverter, and the slice generator draws the cell
-with gdstk in a template of 3.78 um rows. The views (SPICE, LEF, Verilog)
-are written from the same cell and committed under `cells/`. Our
+with gdstk in a template of 3.78 um rows. The SPICE and LEF views are
+written from the same cell and committed under `cells/`. Our
 characteriser runs ngspice on the netlist that `signoff extract` writes and
 gives Liberty for each locked corner, and the Verilog takes its `specify`
 delays from it. The GDS stays in `build/`.
