@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all library views extract characterise kit-comparison netlist block block-picture test check-logic pictures signoff check clean
+.PHONY: all library views extract characterise kit-comparison flipflop netlist block block-picture test check-logic pictures signoff check clean
 
 all: library
 
@@ -37,6 +37,10 @@ extract: library
 # Liberty of every locked corner, then the Verilog with its specify delays
 characterise: extract
 	$(PYTHON) -m wilt.characterise
+
+# the flip-flop's schematic, model and function bench, until its slice exists
+flipflop: | $(VENV)
+	$(PYTHON) -m wilt.flipflop 1.2 0.35 --report doc/reports/flipflop_function.txt
 
 kit-comparison: extract
 	$(PYTHON) -m wilt.characterise.compare --report doc/reports/kit_comparison.txt

@@ -94,3 +94,57 @@ sg13g2_nand2_1    7.26        79.2       102.5      70.3       95.5       3.31  
 
 The Liberty of all four cells at both locked corners is in ``cells/lib``,
 and the note Characterisation says how it is made.
+
+Flip-flop
+---------
+
+wilt_dfrbp_1 is a static master-slave flip-flop, positive edge, with an
+asynchronous active-low RESET_B and outputs Q and Q_N. It is a list of
+eleven stages in ``wilt/catalogue.py``, and ``wilt/logic/stages.py``
+sizes each stage's networks with the stack-matching sizer at drive 1 and
+r = 1.85. The schematic is written from the stage list. The slice is not
+drawn yet, so the cell is not in the library.
+
+==============  ============  ===============================  ===========================  =================================
+Stage           Kind          Function, Y                      nMOS fingers (um)            pMOS fingers (um)
+==============  ============  ===============================  ===========================  =================================
+clock_n         static        clk_n = !CLK                     1 x 0.74                     2 x 0.685
+clock_p         static        clk_p = !clk_n                   1 x 0.74                     2 x 0.685
+data            static        data_n = !(D & RESET_B)          2 x 0.74 each                2 x 0.685 each
+master_pass     transmission  master = data_n, CLK low         1 x 0.74 (clk_n)             2 x 0.685 (clk_p)
+master          static        master_b = !master               1 x 0.74                     2 x 0.685
+master_hold     clocked       master = !(master_b & RESET_B)   3 x 0.74 each, clock too     3 x 0.915 each, clock too
+slave_pass      transmission  slave = master_b, CLK high       1 x 0.74 (clk_p)             2 x 0.685 (clk_n)
+slave           static        slave_b = !(slave & RESET_B)     2 x 0.74 each                2 x 0.685 each
+slave_hold      clocked       slave = !slave_b, CLK low        2 x 0.74 each, clock too     3 x 0.915 each, clock too
+q               static        Q = !slave_b                     1 x 0.74                     2 x 0.685
+q_n             static        Q_N = !slave                     1 x 0.74                     2 x 0.685
+==============  ============  ===============================  ===========================  =================================
+
+- CLK loads one inverter, which makes both clock phases. D enters at the
+  NAND with RESET_B, never at a diffusion.
+- The passes write while the hold gate of the same latch is off, so no
+  write fights a keeper. The clock devices of a hold gate sit next to its
+  output.
+- Reset stores 0 in master and slave in either clock phase. With CLK
+  high the master's hold NAND forces master to 1, and the slave copies
+  master_b = 0. With CLK low the data NAND forces master to 1, and the
+  slave's NAND forces slave_b to 1, which its hold gate turns into
+  slave = 0. Releasing RESET_B then changes no stored node (design review
+  row 16).
+- Each output has its own inverter, so no load sits on a latch node.
+- The schematic has 32 devices in 65 fingers. Stack matching gives the
+  hold gates three-high and two-high stacks at full drive, which makes
+  them the largest stages. A keeper at the unit width would be smaller, but
+  the project's rule is the same sizer for every stage.
+
+``make flipflop`` writes the schematic and the Verilog model to
+``build/flipflop/`` and runs ``benches/dfrbp_function.sp`` on the
+schematic at tt and 25 C, at 1.2 V with a 2 ns clock and at 0.35 V with
+the clock scaled by vdd over on-current (1.21 us). The sequence resets in
+either clock phase, releases RESET_B in either phase, captures 0 and 1, and
+holds each value for 100 clock periods with the clock stopped high and with
+it stopped low, D set against the stored value. Every settled level of the
+run of 2026-12-19 is within 10 % of its rail, and the report is committed
+beside this note. The same bench runs on the extracted netlist once the
+slice exists.

@@ -2,8 +2,9 @@ Design review
 =============
 
 We keep one row for each failing case found against the plan. The first
-thirteen come from the review of the first plan, and rows 14 and 15 from a
-second reading of it. A row whose test belongs to a part not built yet names
+thirteen come from the review of the first plan, rows 14 and 15 from a
+second reading of it, and rows 16 to 19 from a third reading of the parts
+that the flip-flop, divider and block work change. A row whose test belongs to a part not built yet names
 its row in ``signoff/pending``.
 
 .. list-table::
@@ -136,3 +137,44 @@ its row in ``signoff/pending``.
        a netlist test holds every later stage's D on its own Q_N and its clock
        on the stage before. The toggle margin is held at every study supply.
      - the divider rows of each ring (``plan:structure:divider``)
+   * - 16
+     - Third review, flip-flop. A NAND of the master node and RESET_B in the
+       master loop with the slave fed from that node makes a set flop, and
+       fed from the NAND's output it makes Q rise when RESET_B is released
+       with CLK high.
+     - blocks a central cell
+     - D enters at a NAND with RESET_B ahead of the master, the master's hold
+       gate is a clocked NAND with RESET_B, and the slave's static NAND with
+       RESET_B feeds its clocked hold inverter. Reset stores 0 in both latches
+       in either clock phase.
+     - the flip-flop's function bench, with release in each clock phase, on
+       the schematic in pytest at 1.2 V and 0.35 V; a pytest that removes the
+       slave's reset gate and must see a miss; signoff ``logic`` once the
+       slice exists (``plan:cell:wilt_dfrbp_1``)
+   * - 17
+     - Third review, rings. The kit's flip-flop toggles only 1.57 times
+       faster than an 11-stage ring at 0.35 V, so the rule of twice the
+       toggle limit held only at 1.2 V.
+     - wrong result
+     - Each ring's stage count comes from the flip-flop's toggle table at
+       every study supply and the die's lowest, at tt, ss, sf and fs.
+     - the toggle table (``plan:characterise:flip-flop``) and the divider
+       rows (``plan:structure:divider``)
+   * - 18
+     - Third review, corners. The kit's flip-flop never captures at sf and
+       0.2 V while tt, ss and fs divide there, so rows at tt and ss alone
+       would pass a die that gives no output at sf.
+     - wrong result on silicon
+     - The lowest working supply is found at tt, ss, sf and fs, and the
+       structures are judged in a configuration with sf and fs.
+     - ``plan:study:lowest-supply`` and ``plan:structure:config``
+   * - 19
+     - Third review, budget. Counting a whole divide-by-256 period costs
+       about 250 s a ring and corner, and the kit's flip-flop doubles the
+       flip-flop's characterisation time.
+     - budget
+     - CI checks the first two divider stages and the later stages' wiring;
+       the whole count and the kit's cells are make targets with committed
+       reports.
+     - CI step times (``plan:structure:divider-count``,
+       ``plan:characterise:kit-cells``)

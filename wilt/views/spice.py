@@ -7,15 +7,33 @@ def ports(cell):
     return list(cell.inputs) + [cell.output, "VDD", "VSS"]
 
 
-def write_spice(name, cell):
-    """Schematic subcircuit from the sized, folded network, one line per finger."""
-    lines = [HEADER, f"* {cell.expression}, r = {cell.r:g}, drive {cell.drive:g}",
-             f".subckt {name} {' '.join(ports(cell))}"]
-    for device in cell.devices:
+def device_lines(devices):
+    lines = []
+    for device in devices:
         model = tech.NMOS if device.kind == "nmos" else tech.PMOS
         body = tech.RAILS[device.kind]
         for finger in range(device.fingers):
             lines.append(f"X{device.name}_{finger} {device.upper} {device.gate} {device.lower} {body} "
                          f"{model} w={device.finger_width:.3f}u l=0.13u ng=1 m=1")
+    return lines
+
+
+def write_spice(name, cell):
+    """Schematic subcircuit from the sized, folded network, one line per finger."""
+    lines = [HEADER, f"* {cell.expression}, r = {cell.r:g}, drive {cell.drive:g}",
+             f".subckt {name} {' '.join(ports(cell))}"]
+    lines += device_lines(cell.devices)
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+def write_stage_spice(cell):
+    """Schematic of a multi-stage cell from its stage list, stage by stage."""
+    lines = [HEADER, f"* {len(cell.stages)} stages, r = {cell.r:g}, drive {cell.drive:g}",
+             f".subckt {cell.name} {' '.join(list(cell.inputs) + list(cell.outputs) + ['VDD', 'VSS'])}"]
+    for stage in cell.stages:
+        function = f" {stage.expression}" if stage.expression else ""
+        lines.append(f"* {stage.name}: {stage.kind}{function}, Y = {stage.nets['Y']}")
+        lines += device_lines(cell.groups[stage.name])
     lines += [".ends", ""]
     return "\n".join(lines)

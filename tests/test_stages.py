@@ -1,0 +1,92 @@
+import re
+from dataclasses import replace
+
+import pytest
+
+from wilt import catalogue
+from wilt.logic.stages import Stage, StageError, check_stages, compile_stages
+from wilt.views.spice import write_stage_spice
+
+ENTRY = catalogue.DFRBP
+
+
+def schematic():
+    cell = compile_stages(ENTRY.name, ENTRY.inputs, ENTRY.outputs, ENTRY.stages, ENTRY.r, ENTRY.drive,
+                          catalogue.WN)
+    return write_stage_spice(cell)
+
+
+def devices(text):
+    """(name, drain, gate, source) of each finger line, read back from the text."""
+    return re.findall(r"^X(\S+)_\d+ (\S+) (\S+) (\S+) (?:VDD|VSS) sg13_lv_[np]mos", text, flags=re.MULTILINE)
+
+
+# FLIP-FLOP SCHEMATIC
+
+def test_transistor_count():
+    # inverters 2 each (clock_n, clock_p, master, q, q_n), NAND2 4 each (data, slave),
+    # pass gates 2 each, clocked NAND2 6, clocked inverter 4
+    names = {name for name, _, _, _ in devices(schematic())}
+    assert len(names) == 5 * 2 + 2 * 4 + 2 * 2 + 6 + 4
+
+
+def test_nets():
+    text = schematic()
+    nets = {net for _, drain, gate, source in devices(text) for net in (drain, gate, source)}
+    assert nets == {"CLK", "D", "RESET_B", "Q", "Q_N", "VDD", "VSS",
+                    "clk_n", "clk_p", "data_n", "master", "master_b", "slave", "slave_b",
+                    "data_n1", "slave_n1", "master_hold_n1", "master_hold_n2", "master_hold_p3",
+                    "slave_hold_n1", "slave_hold_p2"}
+    assert re.search(r"^\.subckt wilt_dfrbp_1 CLK D RESET_B Q Q_N VDD VSS$", text, flags=re.MULTILINE)
+
+
+def test_clock_loads_one_gate_pair():
+    gates = [gate for _, _, gate, _ in devices(schematic())]
+    assert gates.count("CLK") == 3     # one nMOS finger and two pMOS fingers of clock_n
+
+
+def test_d_enters_at_a_gate():
+    for _, drain, gate, source in devices(schematic()):
+        assert "D" not in (drain, source)
+
+
+# REFUSALS
+
+def stages_with(name, **changes):
+    return tuple(replace(stage, **changes) if stage.name == name else stage for stage in ENTRY.stages)
+
+
+def test_undriven_net_is_named():
+    stages = stages_with("master", nets={"A": "mastr", "Y": "master_b"})
+    with pytest.raises(StageError, match="net mastr, read by stage master, is not driven"):
+        check_stages(ENTRY.name, ENTRY.inputs, ENTRY.outputs, stages)
+
+
+def test_net_driven_by_two_static_stages_is_named():
+    stages = ENTRY.stages + (Stage("extra", "static", "!A", {"A": "slave", "Y": "slave_b"}),)
+    with pytest.raises(StageError, match="net slave_b is driven by 2 stages"):
+        check_stages(ENTRY.name, ENTRY.inputs, ENTRY.outputs, stages)
+
+
+def test_static_stage_against_a_clocked_one_is_refused():
+    stages = stages_with("master_hold", kind="static", clock=())
+    with pytest.raises(StageError, match="net master is driven by 2 stages .* static master_hold would fight"):
+        check_stages(ENTRY.name, ENTRY.inputs, ENTRY.outputs, stages)
+
+
+def test_undriven_output_is_named():
+    stages = tuple(stage for stage in ENTRY.stages if stage.name != "q_n")
+    with pytest.raises(StageError, match="output Q_N is not driven"):
+        check_stages(ENTRY.name, ENTRY.inputs, ENTRY.outputs, stages)
+
+
+def test_net_that_drives_nothing_is_named():
+    stages = ENTRY.stages + (Stage("spare", "static", "!A", {"A": "slave", "Y": "spare"}),)
+    with pytest.raises(StageError, match="net spare drives nothing"):
+        check_stages(ENTRY.name, ENTRY.inputs, ENTRY.outputs, stages)
+
+
+def test_clocked_stage_without_clock_is_refused():
+    stages = stages_with("slave_hold", clock=())
+    with pytest.raises(StageError, match="slave_hold: a clocked stage takes two clock nets"):
+        check_stages(ENTRY.name, ENTRY.inputs, ENTRY.outputs, stages)
