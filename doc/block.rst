@@ -40,21 +40,22 @@ Flow
 Results
 -------
 
-From ``make block`` on two cores (``taskset -c 2,3``) on 2026-12-19. The
-detailed router gave the same figures with eight threads.
+From ``make block`` on two cores (``taskset -c 2,3``) on 2026-12-19, with
+wilt_aoi21_1 at 11 columns. A run with eight threads gave the same
+figures.
 
 ========================  ==================================================
 Figure                    Value
 ========================  ==================================================
 Instances                 wilt_inv_1 96, wilt_nand2_1 89, wilt_aoi21_1 92, wilt_oaoi211_1 83
 Ports                     16 inputs, 16 outputs
-Cell area                 6,379 um²
-Core                      98.88 by 98.28 um, 65.6 % used
-Die                       138.43 by 144.43 um
-Wirelength                24,508 um in global routing, 17,191 um routed
-Detailed routing          70, 14, 6 and 0 violations in four iterations
+Cell area                 6,213 um²
+Core                      97.44 by 94.50 um, 67.5 % used
+Die                       137.13 by 143.13 um
+Wirelength                24,458 um in global routing, 17,344 um routed
+Detailed routing          90, 15, 25 and 0 violations in four iterations
 Antenna violations        none
-Time                      29 s, with the slice build
+Time                      28 s, with the slice build
 ========================  ==================================================
 
 Antenna figures

@@ -27,10 +27,13 @@ in the gap at the well line, with one gate contact in row B.
 The placer tries every order of the inputs and both orientations of every
 device in both bands, so it finds a common Euler path of the two networks
 where one exists and breaks the diffusion where none does. It sorts the
-candidates by estimated width, then by the number of diffusion breaks, and
-keeps the first one the router completes. The router joins contacts on the
-Metal1 tracks with a shortest-path search and checks Metal1 space and notch
-on every piece it adds.
+candidates by estimated width, then by the number of diffusion breaks, then
+by the diffusion on Y, and keeps the first one the router completes. The
+router joins contacts on the Metal1 tracks with a shortest-path search. A
+search step is checked for space to other nets, and the whole run it
+becomes for notches against its own net. When a net cannot be routed, the
+router rips up the placement's nets and routes again with that net first,
+at most once for each net.
 
 Area
 ----
@@ -44,7 +47,7 @@ Cell               Columns  Area (um²)    Kit cell          Sites    Area (um²
 =================  =======  ============  ================  =======  ============
 wilt_inv_1         4        7.26          sg13g2_inv_1      3        5.44
 wilt_nand2_1       6        10.89         sg13g2_nand2_1    4        7.26
-wilt_aoi21_1       12       21.77         sg13g2_a21oi_1    5        9.07
+wilt_aoi21_1       11       19.96         sg13g2_a21oi_1    5        9.07
 wilt_oaoi211_1     18       32.66         none              .        .
 =================  =======  ============  ================  =======  ============
 
@@ -58,10 +61,15 @@ The kit's cells are smaller for two reasons.
 - Every diffusion region that carries a net out of the band gets a contact,
   so most gates sit at the contacted pitch of 0.51 um.
 
-wilt_aoi21_1 has a diffusion break in its pMOS. The placer has 32
-candidates whose nine pMOS fingers share one diffusion, the narrowest
-estimated at 5.19 um, and the router completed none of them with one spare
-column. Fingers of 0.915 um leave contacts on two pMOS tracks only.
+wilt_aoi21_1 was 12 columns wide with a break in its pMOS. A step of a
+net's search was checked for notches against the net's own pads, so a net
+could not run along a track away from its contact and zig-zagged between
+tracks p0 and p1, which fenced in Y. With steps checked against other nets
+only and the rip-up above, it routes at 11 columns with its nine pMOS
+fingers on one diffusion. Its nMOS keeps one break, since none of the
+placer's 256 candidates has one diffusion in both bands. Breaking ties by the diffusion on Y took
+wilt_oaoi211_1's from 2.44 to 1.31 um² and wilt_aoi21_1's from 2.98 to
+1.58 um² at unchanged widths.
 
 The kit has no single-stage cell for !(D | A & (B | C)).
 

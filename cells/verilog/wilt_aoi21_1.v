@@ -8,8 +8,8 @@ module wilt_aoi21_1 (A1, A2, B1, Y);
   assign Y = ~(A1 & A2 | B1);
   specify
     // wilt_typ_1p20V_25C.lib at input slew 0.18 ns and load 0.015 pF
-    (A1 => Y) = (0.126, 0.124);
-    (A2 => Y) = (0.130, 0.122);
-    (B1 => Y) = (0.129, 0.151);
+    (A1 => Y) = (0.119, 0.118);
+    (A2 => Y) = (0.124, 0.117);
+    (B1 => Y) = (0.124, 0.146);
   endspecify
 endmodule

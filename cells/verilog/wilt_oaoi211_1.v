@@ -9,9 +9,9 @@ module wilt_oaoi211_1 (D, A, B, C, Y);
   assign Y = ~(D | A & (B | C));
   specify
     // wilt_typ_1p20V_25C.lib at input slew 0.18 ns and load 0.015 pF
-    (D => Y) = (0.122, 0.135);
-    (A => Y) = (0.143, 0.141);
-    (B => Y) = (0.132, 0.137);
-    (C => Y) = (0.129, 0.144);
+    (D => Y) = (0.119, 0.133);
+    (A => Y) = (0.141, 0.140);
+    (B => Y) = (0.130, 0.135);
+    (C => Y) = (0.126, 0.142);
   endspecify
 endmodule

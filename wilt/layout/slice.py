@@ -290,7 +290,7 @@ class Router:
         self.track_index = {t.name: i for i, t in enumerate(self.tracks)}
 
     # SHAPES
-    def conflicts(self, shape, net):
+    def conflicts(self, shape, net, own=True):
         space = self.g["m1_space"]
         for other in self.shapes:
             if other.layer != shape.layer:
@@ -299,6 +299,8 @@ class Router:
             if other.net != net:
                 if gap < space - 1e-9:
                     return True
+            elif not own:
+                continue
             elif 1e-9 < gap < space - 1e-9:
                 return True
             elif gap <= 1e-9 and not _touches(shape, other):
@@ -493,7 +495,9 @@ class Router:
     def may_use(self, a, b, net):
         if (a, b) in self.blocked or (b, a) in self.blocked:
             return False
-        return not self.conflicts(self.edge_shape(a, b, net), net)
+        # A step is shorter than a run, so beside the net's own metal it looks like
+        # a notch and a run could never leave its pad. route_net checks whole runs.
+        return not self.conflicts(self.edge_shape(a, b, net), net, own=False)
 
     def endpoint_shapes(self, node, kind, net):
         x, t = node
@@ -619,46 +623,58 @@ def _touches(a, b):
 
 # ROUTE ONE PLACEMENT
 def route(placement, template, g, columns, cell):
-    router = Router(placement, template, g, columns)
-    if not router.rails_and_straps():
-        return None
-    if not router.gate_contacts(placement.order):
-        return None
-
     nets = []
     for band, chain in placement.chains.items():
         for region in chain.regions:
             if region.contact and region.net not in RAILS.values() and region.net not in nets:
                 nets.append(region.net)
     # Y last: it also needs a pin column and crosses row B
-    nets = sorted([n for n in nets if n != "Y"]) + ["Y"]
-    for net in nets:
-        terminals = []
-        xs = [router.t.column_x(k) for k in range(columns)]
-        for band, chain in placement.chains.items():
-            for region in chain.regions:
-                if region.net == net and region.contact:
-                    nodes = router.region_nodes(region)
-                    if not nodes:
-                        return None
-                    terminals.append([(x, t, "region") for x, t in nodes])
-                    xs += [x for x, t in nodes]
-        for band, chain in placement.chains.items():
-            for region in chain.regions:
-                xs += [region.low, region.high]
-        if net == "Y":
-            row = router.track_index["row_b"]
-            terminals.append([(x, row, "via") for x in router.free_columns()])
-        if not router.route_net(net, terminals, xs):
+    order = sorted([n for n in nets if n != "Y"]) + ["Y"]
+
+    # rip up all and reroute with the failed net first
+    for _ in range(len(order)):
+        router = Router(placement, template, g, columns)
+        if not router.rails_and_straps():
             return None
-    return router
+        if not router.gate_contacts(placement.order):
+            return None
+        failed = next((net for net in order if not route_one(router, placement, net)), None)
+        if failed is None:
+            return router
+        # first in line and still failing: no order helps
+        if failed == order[0]:
+            return None
+        order = [failed] + [net for net in order if net != failed]
+    return None
+
+
+def route_one(router, placement, net):
+    terminals = []
+    xs = [router.t.column_x(k) for k in range(router.columns)]
+    for band, chain in placement.chains.items():
+        for region in chain.regions:
+            if region.net == net and region.contact:
+                nodes = router.region_nodes(region)
+                if not nodes:
+                    return False
+                terminals.append([(x, t, "region") for x, t in nodes])
+                xs += [x for x, t in nodes]
+    for band, chain in placement.chains.items():
+        for region in chain.regions:
+            xs += [region.low, region.high]
+    if net == "Y":
+        row = router.track_index["row_b"]
+        terminals.append([(x, row, "via") for x in router.free_columns()])
+    return router.route_net(net, terminals, xs)
 
 
 def draw_slice(name, cell, template=TEMPLATE):
     template.check()
     g = _g()
     placements = [place(p, template, g) for p in candidates(cell)]
+    # the least diffusion on Y breaks ties of width and breaks
     placements.sort(key=lambda p: (p.estimate, sum(c.segments for c in p.chains.values()),
+                                   _antenna(cell.inputs, p, g)[1]["Y"],
                                    p.chains["n"].text, p.chains["p"].text))
     best = None
     tried = 0
