@@ -87,6 +87,9 @@ def move_pmos_band_top(t, by):
     ("nMOS track 1 lies outside the nMOS band",
      lambda t: {"nmos_band": (t.nmos_band[0],
                               snap(t.nmos_tracks[1] + rule("Cnt_a") / 2 + rule("Cnt_c") - STEP))}),
+    ("pMOS track 2 lies outside the pMOS band",
+     lambda t: {"pmos_band": (snap(t.pmos_tracks[2] - rule("Cnt_a") / 2 - rule("Cnt_c") + STEP),
+                              t.pmos_band[1])}),
     (r"gate contact row is too near the nMOS band \(Cnt_e\)",
      lambda t: move_row_b(t, -gate_row_to_nmos_band(t) - STEP)),
     # Cnt_d plus Gat_d equals Cnt_e in this kit, so the pad trips with the row
@@ -103,9 +106,9 @@ def move_pmos_band_top(t, by):
      lambda t: {"ntap": (snap(t.pmos_band[1] + rule("Gat_c") + rule("Gat_d") - STEP), t.ntap[1])}),
 ], ids=["height", "rail_width", "nmos_band_top", "pmos_band_bottom", "psd_top", "psd_top_to_ntap",
         "ptap_psd_to_nmos_band", "well_line_gap", "ptap_psd_over", "nwell_over", "side_clearance",
-        "pin_width", "pin_spacing", "pin_points", "nmos_track_1", "gate_row_to_nmos_band",
-        "gate_row_to_pmos_band", "gate_pad_to_pmos_band", "pmos_track_2_to_row_b",
-        "ptap_to_nmos_gate", "ntap_to_pmos_gate"])
+        "pin_width", "pin_spacing", "pin_points", "nmos_track_1", "pmos_track_2",
+        "gate_row_to_nmos_band", "gate_row_to_pmos_band", "gate_pad_to_pmos_band",
+        "pmos_track_2_to_row_b", "ptap_to_nmos_gate", "ntap_to_pmos_gate"])
 def test_template_refused(message, change):
     template = replace(TEMPLATE, **change(TEMPLATE))
     with pytest.raises(TemplateError, match=message):
@@ -114,7 +117,8 @@ def test_template_refused(message, change):
 
 # AT EACH LIMIT
 # Limits that cannot be reached alone (the well line gap, the pMOS gate end
-# cap to the ntap) have no case here.
+# cap to the ntap, and pMOS track 2 to row B, where track 2 leaves the band
+# first) have no case here.
 @pytest.mark.parametrize("change", [
     lambda t: {"rail_width": snap(rule("M1_a"))},
     lambda t: {"nmos_band": (t.nmos_band[0], snap(t.well_line - rule("NW_d")))},
@@ -130,17 +134,21 @@ def test_template_refused(message, change):
     lambda t: {"pin_points": 2},
     lambda t: {"nmos_band": (t.nmos_band[0],
                              snap(t.nmos_tracks[1] + rule("Cnt_a") / 2 + rule("Cnt_c")))},
+    lambda t: {"pmos_band": (snap(t.pmos_tracks[2] - rule("Cnt_a") / 2 - rule("Cnt_c")), t.pmos_band[1])},
     lambda t: move_row_b(t, -gate_row_to_nmos_band(t)),
     # the gate pad reaches its Gat_d limit at the same row
     lambda t: move_row_b(t, gate_row_to_pmos_band(t)),
-    lambda t: move_pmos_band_top(t, -pmos_track_to_row_b(t)),
     lambda t: {"ptap": (t.ptap[0], snap(t.nmos_band[0] - rule("Gat_c") - rule("Gat_d")))},
 ], ids=["rail_width", "nmos_band_top", "pmos_band_bottom", "psd_top", "psd_top_to_ntap",
         "ptap_psd_to_nmos_band", "ptap_psd_over", "nwell_over", "side_clearance", "pin_width",
-        "pin_spacing", "pin_points", "nmos_track_1", "gate_row_to_nmos_band",
-        "gate_row_to_pmos_band", "pmos_track_2_to_row_b", "ptap_to_nmos_gate"])
+        "pin_spacing", "pin_points", "nmos_track_1", "pmos_track_2", "gate_row_to_nmos_band",
+        "gate_row_to_pmos_band", "ptap_to_nmos_gate"])
 def test_template_at_limit(change):
     assert replace(TEMPLATE, **change(TEMPLATE)).check()
+
+
+def test_rail_width_within_float_noise():
+    assert replace(TEMPLATE, rail_width=rule("M1_a") - 1e-9).check()
 
 
 # PIN BARS

@@ -89,7 +89,7 @@ class Template:
         tracks = self.height / self.track
         need(abs(tracks - round(tracks)) < EPS,
              f"height {self.height} is not a whole number of {self.track} um tracks")
-        need(self.rail_width >= rule("M1_a"), f"rail width {self.rail_width} under M1_a")
+        need(self.rail_width >= rule("M1_a") - EPS, f"rail width {self.rail_width} under M1_a")
         gap = self.well_line - self.nmos_band[1]
         need(gap >= rule("NW_d") - EPS,
              f"nMOS band top {self.nmos_band[1]} is {gap:.3f} um from the well line; NW_d needs {rule('NW_d')}")
@@ -123,6 +123,8 @@ class Template:
         n0, n1 = self.nmos_tracks
         half = rule("Cnt_a") / 2
         need(n1 + half <= self.nmos_band[1] - rule("Cnt_c") + EPS, "nMOS track 1 lies outside the nMOS band")
+        p2 = self.pmos_tracks[2]
+        need(p2 - half >= self.pmos_band[0] + rule("Cnt_c") - EPS, "pMOS track 2 lies outside the pMOS band")
         contact_low = self.row_b - half
         need(contact_low - self.nmos_band[1] >= rule("Cnt_e") - EPS,
              "gate contact row is too near the nMOS band (Cnt_e)")
@@ -131,7 +133,6 @@ class Template:
         pad = half + rule("Cnt_d")
         need(self.pmos_band[0] - (self.row_b + pad) >= rule("Gat_d") - EPS,
              "gate contact pad is too near the pMOS band (Gat_d)")
-        p2 = self.pmos_tracks[2]
         need(p2 - rule("M1_a") / 2 - (self.row_b + self.via_pad_height / 2) >= rule("M1_b") - EPS,
              "pMOS track 2 is too near row B")
         need(self.ptap[1] + rule("Gat_d") <= self.nmos_band[0] - rule("Gat_c") + EPS,
