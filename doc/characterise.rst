@@ -38,7 +38,7 @@ Tables
 Item                   Definition
 =====================  ===========================================================
 Index                  slews 0.02, 0.06, 0.18, 0.54, 1.62 ns times the corner's scale; loads 0.001, 0.004, 0.015, 0.05, 0.15 pF times the drive
-Corner scale           vdd over the summed nMOS and pMOS on-current per um (``wilt.ratio``), against the first corner, to two figures
+Corner scale           vdd over the summed nMOS and pMOS on-current per um (``wilt.ratio``), against the first corner, to two figures; 1.6 at slow_1p08V_125C
 Arc                    one a pin, with no ``when``
 Side state             each table point and output edge at the state whose delay is greatest; its slew and energy go with it
 Pin capacitance        input charge over the swing, at slew index 2 and the least load, the greatest over side states and both edges

@@ -32,6 +32,7 @@ the path it looked in.
 | `make views` | copies the built views and Liberty over `cells/`, for a commit |
 | `make block` | writes `build/block/block.v` with every row cell and places and routes it with OpenROAD into `build/block/routed.odb`, `.def` and `.gds` |
 | `make block-picture` | renders the routed block with KLayout to `build/block/routed.png` |
+| `make flipflop` | writes the flip-flop's schematic and Verilog model from its stage list and runs its function bench at 1.2 V and 0.35 V, into `doc/reports/flipflop_function.txt` |
 | `make kit-comparison` | characterises sg13g2_inv_1 and sg13g2_nand2_1 beside ours at the typical corner, into `doc/reports/kit_comparison.txt` |
 | `make pictures` | renders each slice with `klayout -zz` to `build/pictures/CELL.png` |
 
@@ -61,10 +62,11 @@ another kit, and passes `PDK_ROOT` on from the environment.
 
 | Folder | Contents |
 |---|---|
-| `wilt/logic` | expression parser, networks, sizing and folding |
+| `wilt/logic` | expression parser, networks, sizing and folding, stage lists of multi-stage cells |
 | `wilt/layout` | template, primitives, slice placement and routing |
 | `wilt/views` | SPICE, LEF, Verilog and Liberty writers |
 | `wilt/characterise` | ngspice benches, tables and the kit comparison |
+| `wilt/flipflop.py`, `benches/` | the flip-flop's function bench and its deck, the drive ratio deck |
 | `cells/` | committed views and Liberty, generated |
 | `flow/block` | the routed block's netlist generator, `block.v`, `route.tcl` and antenna check |
 | `signoff/` | `wilt.toml`, the locked `wilt.limits.toml`, `pending` |
