@@ -31,9 +31,12 @@ Flow
   cells from ``build/gds`` and the kit's fill cells in place of the LEF
   abstracts, and writes ``routed.gds``. A cell left without a drawing stops
   it.
-- ``flow/block/antennas.py`` compares the nets that break an antenna rule
-  with rows ``block:antenna:NET`` in ``signoff/pending``. An unlisted
-  violation, or a row with no violation, stops the build.
+- ``flow/block/antennas.tcl`` lists the nets that break an antenna rule,
+  and ``flow/block/antennas.py`` compares them with rows
+  ``block:antenna:NET`` in ``signoff/pending``. An unlisted violation, or a
+  row with no violation, stops the build. The block has no violation, so a
+  pytest runs the listing on the routed database with ``check_antennas``
+  replaced by a stub that blames two nets.
 - Signoff's ``routed`` check notes that it does not judge the block's
   density, so no metal fill is inserted.
 

@@ -1,4 +1,5 @@
 import importlib.util
+import subprocess
 import re
 import shutil
 from pathlib import Path
@@ -183,3 +184,30 @@ def test_missing_listing_fails(tmp_path):
 def test_row_without_reason_fails(tmp_path):
     with pytest.raises(antennas.AntennaError, match="gives no reason"):
         antennas.pending_nets(pending(tmp_path, "block:antenna:n_12_y\n"))
+
+
+# ANTENNA LISTING FROM OPENROAD
+# check_antennas is replaced by a stub that blames two nets, so the listing
+# loop of route.tcl runs although the routed block has no violation.
+STUB = """\
+read_db {odb}
+source {tcl}
+rename check_antennas real_check_antennas
+proc check_antennas {{args}} {{
+  set named [lsearch -exact $args -net]
+  if {{$named < 0}} {{ return 2 }}
+  return [expr {{[lindex $args [expr {{$named + 1}}]] in {{n_12_y out_3}} ? 1 : 0}}]
+}}
+write_antenna_listing {listing} {report}
+"""
+
+
+def test_listing_names_each_violating_net(tmp_path):
+    odb = ROOT / "build" / "block" / "routed.odb"
+    assert odb.is_file(), "make block writes the routed database that this test reads"
+    script = tmp_path / "stub.tcl"
+    script.write_text(STUB.format(odb=odb, tcl=ROOT / "flow" / "block" / "antennas.tcl",
+                                  listing=tmp_path / "antenna.txt", report=tmp_path / "antenna.rpt"))
+    result = subprocess.run(["openroad", "-exit", "-no_init", str(script)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert sorted(antennas.read_listing(tmp_path / "antenna.txt")) == ["n_12_y", "out_3"]

@@ -57,18 +57,8 @@ global_route -verbose
 detailed_route -output_drc $out/route_drc.rpt -verbose 1
 
 # ANTENNAS
-# every violating net is listed, for the check against signoff/pending
-set violations [check_antennas -report_file $out/antenna.rpt]
-set listing [open $out/antenna.txt w]
-puts $listing "violating nets: $violations"
-if {$violations > 0} {
-  foreach net [[ord::get_db_block] getNets] {
-    if {[$net getSigType] == "SIGNAL" && [check_antennas -net [$net getName]] > 0} {
-      puts $listing [$net getName]
-    }
-  }
-}
-close $listing
+source [file join [file dirname [info script]] antennas.tcl]
+set violations [write_antenna_listing $out/antenna.txt $out/antenna.rpt]
 puts "antenna violations: $violations"
 
 # RESULTS
