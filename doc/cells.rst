@@ -110,8 +110,8 @@ wilt_dfrbp_1 is a static master-slave flip-flop, positive edge, with an
 asynchronous active-low RESET_B and outputs Q and Q_N. It is a list of
 eleven stages in ``wilt/catalogue.py``, and ``wilt/logic/stages.py``
 sizes each stage's networks with the stack-matching sizer at drive 1 and
-r = 1.85. The schematic is written from the stage list. The slice is not
-drawn yet, so the cell is not in the library.
+r = 1.85. The schematic is written from the stage list. The slice does not
+route yet (design review row 20), so the cell is not in the library.
 
 ==============  ============  ===============================  ===========================  =================================
 Stage           Kind          Function, Y                      nMOS fingers (um)            pMOS fingers (um)

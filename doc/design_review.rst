@@ -3,8 +3,9 @@ Design review
 
 We keep one row for each failing case found against the plan. The first
 thirteen come from the review of the first plan, rows 14 and 15 from a
-second reading of it, and rows 16 to 19 from a third reading of the parts
-that the flip-flop, divider and block work change. A row whose test belongs to a part not built yet names
+second reading of it, rows 16 to 19 from a third reading of the parts
+that the flip-flop, divider and block work change, and row 20 from our own
+attempts at the flip-flop's slice. A row whose test belongs to a part not built yet names
 its row in ``signoff/pending``.
 
 .. list-table::
@@ -178,3 +179,14 @@ its row in ``signoff/pending``.
        reports.
      - CI step times (``plan:structure:divider-count``,
        ``plan:characterise:kit-cells``)
+   * - 20
+     - Flip-flop layout. Every stage's output runs on Metal1 from the nMOS
+       band to the pMOS band, the latch nets must cross those runs, and a
+       Via1 pad fits only in row B, since on a band track it comes closer
+       than M1_b to the next track. Two routers on the seven tracks, one
+       with rip-up and one with negotiated congestion over 40 rounds and up
+       to two spare columns at each stage boundary, left Metal1 clashes
+       between the latch nets on wilt_dfrbp_1.
+     - blocks a central cell
+     - Not decided. The draft is on the branch ``flipflop-slice-draft``.
+     - signoff ``drc`` and ``lvs`` on the slice (``plan:cell:wilt_dfrbp_1``)
