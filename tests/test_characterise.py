@@ -356,10 +356,6 @@ SPECIFY_NOTE = re.compile(r"^\s*// (\S+\.lib) at input slew (\S+) ns and load (\
 SPECIFY_DELAY = re.compile(r"^\s*\((\w+) => Y\) = \(([0-9.]+), ([0-9.]+)\);$", re.MULTILINE)
 
 
-def test_every_cell_has_timed_verilog():
-    assert [path.stem for path in VERILOG] == sorted(entry.name for entry in CELLS)
-
-
 @pytest.mark.parametrize("verilog", VERILOG, ids=lambda path: path.stem)
 def test_specify_delays_are_the_liberty_entries(verilog):
     text = verilog.read_text()

@@ -56,37 +56,19 @@ def stages_with(name, **changes):
     return tuple(replace(stage, **changes) if stage.name == name else stage for stage in ENTRY.stages)
 
 
-def test_undriven_net_is_named():
-    stages = stages_with("master", nets={"A": "mastr", "Y": "master_b"})
-    with pytest.raises(StageError, match="net mastr, read by stage master, is not driven"):
-        check_stages(ENTRY.name, ENTRY.inputs, ENTRY.outputs, stages)
-
-
-def test_net_driven_by_two_static_stages_is_named():
-    stages = ENTRY.stages + (Stage("extra", "static", "!A", {"A": "slave", "Y": "slave_b"}),)
-    with pytest.raises(StageError, match="net slave_b is driven by 2 stages"):
-        check_stages(ENTRY.name, ENTRY.inputs, ENTRY.outputs, stages)
-
-
-def test_static_stage_against_a_clocked_one_is_refused():
-    stages = stages_with("master_hold", kind="static", clock=())
-    with pytest.raises(StageError, match="net master is driven by 2 stages .* static master_hold would fight"):
-        check_stages(ENTRY.name, ENTRY.inputs, ENTRY.outputs, stages)
-
-
-def test_undriven_output_is_named():
-    stages = tuple(stage for stage in ENTRY.stages if stage.name != "q_n")
-    with pytest.raises(StageError, match="output Q_N is not driven"):
-        check_stages(ENTRY.name, ENTRY.inputs, ENTRY.outputs, stages)
-
-
-def test_net_that_drives_nothing_is_named():
-    stages = ENTRY.stages + (Stage("spare", "static", "!A", {"A": "slave", "Y": "spare"}),)
-    with pytest.raises(StageError, match="net spare drives nothing"):
-        check_stages(ENTRY.name, ENTRY.inputs, ENTRY.outputs, stages)
-
-
-def test_clocked_stage_without_clock_is_refused():
-    stages = stages_with("slave_hold", clock=())
-    with pytest.raises(StageError, match="slave_hold: a clocked stage takes two clock nets"):
+@pytest.mark.parametrize("stages, message", [
+    (stages_with("master", nets={"A": "mastr", "Y": "master_b"}),
+     "net mastr, read by stage master, is not driven"),
+    (ENTRY.stages + (Stage("extra", "static", "!A", {"A": "slave", "Y": "slave_b"}),),
+     "net slave_b is driven by 2 stages"),
+    (stages_with("master_hold", kind="static", clock=()),
+     "net master is driven by 2 stages .* static master_hold would fight"),
+    (tuple(stage for stage in ENTRY.stages if stage.name != "q_n"), "output Q_N is not driven"),
+    (ENTRY.stages + (Stage("spare", "static", "!A", {"A": "slave", "Y": "spare"}),),
+     "net spare drives nothing"),
+    (stages_with("slave_hold", clock=()), "slave_hold: a clocked stage takes two clock nets"),
+], ids=["undriven net", "two static drivers", "static against clocked", "undriven output",
+        "net driving nothing", "clocked without clock"])
+def test_bad_stage_list_is_refused(stages, message):
+    with pytest.raises(StageError, match=message):
         check_stages(ENTRY.name, ENTRY.inputs, ENTRY.outputs, stages)

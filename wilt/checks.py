@@ -30,6 +30,7 @@ def _text(rect):
 @dataclass
 class Pin:
     name: str
+    direction: str = ""
     use: str = ""
     shape: str = ""
     rects: list = field(default_factory=list)
@@ -38,6 +39,7 @@ class Pin:
 @dataclass
 class Macro:
     name: str
+    cell_class: str = ""
     size: tuple | None = None
     pins: dict = field(default_factory=dict)
 
@@ -53,7 +55,7 @@ OPENERS = {"END", "MACRO", "PIN", "PORT", "OBS"}
 
 
 def read_lef(path):
-    """Macros of a LEF file, with SIZE and the pins' USE, SHAPE and RECTs.
+    """Macros of a LEF file, with CLASS, SIZE and the pins' DIRECTION, USE, SHAPE and RECTs.
 
     Only the statements of our LEF writer and a few common ones are known.
     Anything else, such as the kit LEF's SITE and PROPERTYDEFINITIONS
@@ -134,6 +136,10 @@ def read_lef(path):
                 raise garbled(number, f"SIZE reads '{' '.join(words)}'") from None
         elif key == "USE" and context == "PIN":
             stack[-1][1].use = words[-1].upper()
+        elif key == "DIRECTION":
+            stack[-1][1].direction = words[-1].upper()
+        elif key == "CLASS" and context == "MACRO":
+            stack[-1][1].cell_class = words[1].upper()
         elif key == "SHAPE":
             stack[-1][1].shape = words[-1].upper()
         elif key == "LAYER":

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from wilt import catalogue  # noqa: E402
+from wilt.checks import CheckError, one_macro  # noqa: E402
 
 INSTANCES = 360
 FANOUT = 4
@@ -46,20 +47,21 @@ def read_cell(name, lef_folder):
     path = Path(lef_folder) / f"{name}.lef"
     if not path.is_file():
         raise NetlistError(f"catalogue cell {name} has no LEF at {path}")
-    text = path.read_text()
-    if not re.search(rf"^MACRO {re.escape(name)}\s*$", text, flags=re.MULTILINE):
+    try:
+        macro = one_macro(path)
+    except CheckError as error:
+        raise NetlistError(str(error)) from None
+    if macro.name != name:
         raise NetlistError(f"{path} has no MACRO {name}")
-    if not re.search(r"^\s*CLASS CORE\s*;", text, flags=re.MULTILINE):
+    if macro.cell_class != "CORE":
         raise NetlistError(f"{name} is not a row cell (no CLASS CORE in {path})")
-    pins = re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", text, flags=re.MULTILINE | re.DOTALL)
     inputs, outputs = [], []
-    for pin, body in pins:
-        direction = re.search(r"DIRECTION (\w+)", body)
-        if pin in SUPPLIES:
+    for pin in macro.pins.values():
+        if pin.name in SUPPLIES:
             continue
-        if not direction or direction.group(1) not in ("INPUT", "OUTPUT"):
-            raise NetlistError(f"{name} pin {pin} has no INPUT or OUTPUT direction in {path}")
-        (inputs if direction.group(1) == "INPUT" else outputs).append(pin)
+        if pin.direction not in ("INPUT", "OUTPUT"):
+            raise NetlistError(f"{name} pin {pin.name} has no INPUT or OUTPUT direction in {path}")
+        (inputs if pin.direction == "INPUT" else outputs).append(pin.name)
     if not inputs or not outputs:
         raise NetlistError(f"{name} needs an input and an output, {path} gives {inputs} and {outputs}")
     return Cell(name, tuple(inputs), tuple(outputs))

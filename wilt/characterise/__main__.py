@@ -1,12 +1,11 @@
 import argparse
-import json
 import sys
 from pathlib import Path
 
 from wilt import catalogue, tech
 from wilt.characterise import CharacteriseError
 from wilt.characterise.corners import LIMITS, read_corners
-from wilt.characterise.library import Subject, characterise, run_count
+from wilt.characterise.library import characterise, run_count, subjects_of
 from wilt.views.liberty import write_liberty
 from wilt.views.verilog import write_verilog
 
@@ -16,24 +15,6 @@ SPECIFY_POINT = (2, 2)
 
 def library_name(corner):
     return f"wilt_{corner.name}"
-
-
-def subjects_of(names, build):
-    subjects = []
-    for name in names:
-        entry = catalogue.entry(name)
-        record = build / "records" / f"{name}.json"
-        if not record.is_file():
-            raise CharacteriseError(f"{name}: no layout record at {record} (run make library)")
-        try:
-            area = float(json.loads(record.read_text())["area_um2"])
-        except (ValueError, KeyError, TypeError) as error:
-            raise CharacteriseError(f"{name}: layout record {record} gives no area_um2 "
-                                    f"({type(error).__name__}: {error})") from None
-        netlist = (build / "extracted" / f"{name}.spice").resolve()
-        subjects.append(Subject(name, entry.expression, netlist,
-                                area, entry.drive))
-    return subjects
 
 
 def specify_timing(corner, cell):

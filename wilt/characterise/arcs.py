@@ -42,10 +42,6 @@ def arcs_of(expression):
     return found
 
 
-def output_value(expression, state):
-    return evaluate(parse(expression), dict(state))
-
-
 # LIBERTY TEXT
 
 def liberty_function(expression):

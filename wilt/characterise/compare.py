@@ -5,9 +5,8 @@ from pathlib import Path
 
 from wilt import catalogue, tech
 from wilt.characterise import CharacteriseError
-from wilt.characterise.__main__ import subjects_of
 from wilt.characterise.corners import LIMITS, read_corners
-from wilt.characterise.library import Subject, characterise
+from wilt.characterise.library import Subject, characterise, subjects_of
 
 # ours beside the kit's, each pair sharing a function
 PAIRS = (("wilt_inv_1", "sg13g2_inv_1"), ("wilt_nand2_1", "sg13g2_nand2_1"))

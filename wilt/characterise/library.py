@@ -1,9 +1,11 @@
+import json
 import os
 import time
 from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
+from wilt import catalogue
 from wilt.characterise import CharacteriseError
 from wilt.characterise.arcs import arcs_of, describe, input_states
 from wilt.characterise.bench import (ARC_VALUES, Point, arc_deck, arc_figures, check_ports,
@@ -23,6 +25,25 @@ class Subject:
     netlist: str
     area: float
     drive: float = 1.0
+
+
+# CELLS OF THE BUILD
+def subjects_of(names, build):
+    subjects = []
+    for name in names:
+        entry = catalogue.entry(name)
+        record = build / "records" / f"{name}.json"
+        if not record.is_file():
+            raise CharacteriseError(f"{name}: no layout record at {record} (run make library)")
+        try:
+            area = float(json.loads(record.read_text())["area_um2"])
+        except (ValueError, KeyError, TypeError) as error:
+            raise CharacteriseError(f"{name}: layout record {record} gives no area_um2 "
+                                    f"({type(error).__name__}: {error})") from None
+        netlist = (build / "extracted" / f"{name}.spice").resolve()
+        subjects.append(Subject(name, entry.expression, netlist, area, entry.drive))
+    return subjects
+
 
 
 # RUN COUNT

@@ -38,7 +38,6 @@ class StageCell:
     r: float
     drive: float = 1.0
     devices: list = field(default_factory=list)
-    nets: list = field(default_factory=list)
     groups: dict = field(default_factory=dict)      # stage name to its devices
 
 
@@ -106,7 +105,7 @@ def stage_devices(stage, r, drive, wn, band_n, band_p):
             fingers, finger_width, width = fold(name, units * wn, band)
             devices.append(Device(name, kind, gate, stage.nets["Y"], stage.nets["A"], units,
                                   width, fingers, finger_width))
-        return devices, []
+        return devices
 
     pins = [pin for pin in stage.nets if pin != "Y"]
     _, pdn = parse_expression(stage.expression, pins)
@@ -125,17 +124,14 @@ def stage_devices(stage, r, drive, wn, band_n, band_p):
             fingers, finger_width, width = fold(name, units[pin] * wn, band)
             devices.append(Device(name, kind, gates[pin], net_of(upper), net_of(lower), units[pin],
                                   width, fingers, finger_width))
-    return devices, internal
+    return devices
 
 
 def compile_stages(name, inputs, outputs, stages, r, drive=1.0, wn=0.74, band_n=0.85, band_p=1.16):
     check_stages(name, inputs, outputs, stages)
-    devices, nets, groups = [], [], {}
+    devices, groups = [], {}
     for stage in stages:
-        found, internal = stage_devices(stage, r, drive, wn, band_n, band_p)
+        found = stage_devices(stage, r, drive, wn, band_n, band_p)
         groups[stage.name] = found
         devices += found
-        nets += internal
-    nets = sorted({stage.nets["Y"] for stage in stages} - set(outputs)) + nets
-    return StageCell(name, tuple(inputs), tuple(outputs), tuple(stages), r, drive, devices, nets,
-                     groups)
+    return StageCell(name, tuple(inputs), tuple(outputs), tuple(stages), r, drive, devices, groups)
