@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all library views extract characterise kit-comparison flipflop netlist block block-picture test check-logic pictures signoff check clean
+.PHONY: all library views extract characterise kit-comparison flipflop netlist block route block-picture test check-logic pictures signoff check clean
 
 all: library
 
@@ -55,7 +55,10 @@ BLOCK = build/block
 netlist: | $(VENV)
 	$(PYTHON) flow/block/netlist.py --out $(BLOCK)/block.v
 
-block: library netlist
+block: library route
+
+# the routing alone, on slices already built
+route: netlist
 	mkdir -p $(BLOCK)/platform
 	cp $(PLATFORM)/make_tracks.tcl $(PLATFORM)/pdn.tcl $(BLOCK)/platform/
 	BLOCK_OUT=$(BLOCK) THREADS=$$(nproc) UTILISATION=65 PLATFORM=$(BLOCK)/platform \
@@ -74,7 +77,8 @@ block: library netlist
 block-picture: block
 	$(KLAYOUT) -zz -r scripts/render.py -rd gds=$(BLOCK)/routed.gds -rd png=$(BLOCK)/routed.png
 
-test: characterise
+# the antenna listing test reads the routed block
+test: characterise route
 	$(PYTHON) -m pytest -q
 
 # the compiler's own tests, which the planted faults must fail
@@ -88,7 +92,7 @@ pictures: library
 	  $(KLAYOUT) -zz -r scripts/render.py -rd gds=build/gds/$$cell.gds -rd png=build/pictures/$$cell.png || exit 1; \
 	done
 
-signoff: library
+signoff: characterise route
 	signoff run signoff/wilt.toml
 
 # the test command of the README and of CI
@@ -97,7 +101,7 @@ check: | $(VENV)
 	scripts/step extract signoff extract signoff/wilt.toml
 	scripts/step extract-kit signoff extract signoff/wilt.toml $(KIT_CELLS)
 	scripts/step characterise $(PYTHON) -m wilt.characterise
-	scripts/step block $(MAKE) --no-print-directory block
+	scripts/step block $(MAKE) --no-print-directory route
 	scripts/step pytest $(PYTHON) -m pytest -q
 	scripts/step pending cat signoff/pending
 	scripts/step signoff signoff run signoff/wilt.toml
