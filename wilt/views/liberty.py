@@ -24,8 +24,8 @@ def table(name, template, grid, rows, unit, indent):
              f'{pad}  index_1 ("{index(grid.slews)}");',
              f'{pad}  index_2 ("{index(grid.loads)}");',
              f"{pad}  values ( \\"]
-    for number_, row in enumerate(rows):
-        end = ", \\" if number_ < len(rows) - 1 else " \\"
+    for row_number, row in enumerate(rows):
+        end = ", \\" if row_number < len(rows) - 1 else " \\"
         lines.append(f'{pad}    "{index(row, unit)}"{end}')
     lines += [f"{pad}  );", f"{pad}}}"]
     return lines
