@@ -38,9 +38,10 @@ extract: library
 characterise: extract
 	$(PYTHON) -m wilt.characterise
 
-# the flip-flop's schematic, model and function bench, until its slice exists
-flipflop: | $(VENV)
-	$(PYTHON) -m wilt.flipflop 1.2 0.35 --report doc/reports/flipflop_function.txt
+# the flip-flop's function bench on its extracted netlist
+flipflop: extract
+	$(PYTHON) -m wilt.flipflop 1.2 0.35 --netlist build/extracted/wilt_dfrbp_1.spice \
+	  --report doc/reports/flipflop_function.txt
 
 kit-comparison: extract
 	$(PYTHON) -m wilt.characterise.compare --report doc/reports/kit_comparison.txt

@@ -10,11 +10,15 @@ Flow
 ----
 
 - ``flow/block/netlist.py`` writes ``block.v`` from the catalogue and the
-  cells' LEF. Every cell appears once before the rest are drawn at random
-  with a fixed seed. Each input takes a primary input or the output of an
-  earlier instance, and no net drives more than four inputs. Unloaded
-  outputs leave the block, and loaded ones join them up to sixteen outputs.
-  The committed copy in ``flow/block/`` is under ``[[rebuilt]]``.
+  cells' LEF. It starts with a shift register of four wilt_dfrbp_1 on the
+  ports ``clk`` and ``reset_b``, whose first D is a wilt_nand2_1 of the
+  last two Q. Every combinational cell then appears once before the rest
+  are drawn at random with a fixed seed. Each of their inputs takes a
+  primary input, a flip-flop output or the output of an earlier instance,
+  so the only loop runs through the register, and no net drives more than
+  four inputs. Unloaded outputs leave the block, and loaded ones join them
+  up to sixteen outputs. The committed copy in ``flow/block/`` is under
+  ``[[rebuilt]]``.
 - ``flow/block/route.tcl`` reads the kit's technology LEF, the kit's cell
   LEF for its fill cells, our LEF and our typical Liberty. It floorplans on
   CoreSite at 65 % utilisation, with core spaces of whole rows and sites so
@@ -43,22 +47,22 @@ Flow
 Results
 -------
 
-From ``make block`` on two cores (``taskset -c 2,3``) on 2026-12-19, with
-wilt_aoi21_1 at 11 columns. A run with eight threads gave the same
-figures.
+From ``make block`` on two cores (``taskset -c 2,3``) on 2026-12-20, with
+wilt_dfrbp_1 in the library. The flip-flop's inner Metal2 and Metal3 are
+obstructions to the router.
 
 ========================  ==================================================
 Figure                    Value
 ========================  ==================================================
-Instances                 wilt_inv_1 96, wilt_nand2_1 89, wilt_aoi21_1 92, wilt_oaoi211_1 83
-Ports                     16 inputs, 16 outputs
-Cell area                 6,213 um²
-Core                      97.44 by 94.50 um, 67.5 % used
-Die                       137.13 by 143.13 um
-Wirelength                24,458 um in global routing, 17,344 um routed
-Detailed routing          90, 15, 25 and 0 violations in four iterations
+Instances                 wilt_inv_1 96, wilt_nand2_1 90, wilt_aoi21_1 92, wilt_oaoi211_1 83, wilt_dfrbp_1 4
+Ports                     18 inputs, 16 outputs
+Cell area                 6,702 um²
+Core                      101.28 by 98.28 um, 67.3 % used
+Die                       140.91 by 146.91 um
+Wirelength                25,675 um in global routing, 18,510 um routed
+Detailed routing          98, 5, 8 and 0 violations in four iterations
 Antenna violations        none
-Time                      28 s, with the slice build
+Time                      44 s, with the slice build
 ========================  ==================================================
 
 Antenna figures

@@ -1,5 +1,5 @@
-Central combinational cells
-===========================
+Central cells
+=============
 
 Each cell is one catalogue expression, compiled, sized at r = 1.85 and
 folded into the template bands (``doc/template.rst``). The first operand of
@@ -40,7 +40,8 @@ Area
 
 Widths and areas come from ``make`` (``python -m wilt.build``), and signoff
 reports the same areas as ``CELL.area_um2`` in ``signoff run
-signoff/wilt.toml``.
+signoff/wilt.toml``. The run on 2026-12-20 gave the figures below. The
+flip-flop's layout has its own section further down.
 
 =================  =======  ============  ================  =======  ============
 Cell               Columns  Area (um²)    Kit cell          Sites    Area (um²)
@@ -49,6 +50,7 @@ wilt_inv_1         4        7.26          sg13g2_inv_1      3        5.44
 wilt_nand2_1       6        10.89         sg13g2_nand2_1    4        7.26
 wilt_aoi21_1       11       19.96         sg13g2_a21oi_1    5        9.07
 wilt_oaoi211_1     18       32.66         none              .        .
+wilt_dfrbp_1       66       119.75        sg13g2_dfrbp_1    29       52.62
 =================  =======  ============  ================  =======  ============
 
 The kit's cells are smaller for two reasons.
@@ -110,8 +112,7 @@ wilt_dfrbp_1 is a static master-slave flip-flop, positive edge, with an
 asynchronous active-low RESET_B and outputs Q and Q_N. It is a list of
 eleven stages in ``wilt/catalogue.py``, and ``wilt/logic/stages.py``
 sizes each stage's networks with the stack-matching sizer at drive 1 and
-r = 1.85. The schematic is written from the stage list. The slice does not
-route yet (design review row 20), so the cell is not in the library.
+r = 1.85. The schematic is written from the stage list.
 
 ==============  ============  ===============================  ===========================  =================================
 Stage           Kind          Function, Y                      nMOS fingers (um)            pMOS fingers (um)
@@ -146,13 +147,71 @@ q_n             static        Q_N = !slave                     1 x 0.74         
   them the largest stages. A keeper at the unit width would be smaller, but
   the project's rule is the same sizer for every stage.
 
-``make flipflop`` writes the schematic and the Verilog model to
-``build/flipflop/`` and runs ``benches/dfrbp_function.sp`` on the
-schematic at tt and 25 C, at 1.2 V with a 2 ns clock and at 0.35 V with
-the clock scaled by vdd over on-current (1.21 us). The sequence resets in
-either clock phase, releases RESET_B in either phase, captures 0 and 1, and
-holds each value for 100 clock periods with the clock stopped high and with
-it stopped low, D set against the stored value. Every settled level of the
-run of 2026-12-19 is within 10 % of its rail, and the report is committed
-beside this note. The same bench runs on the extracted netlist once the
-slice exists.
+Flip-flop layout
+----------------
+
+``wilt/layout/stages.py`` draws each stage as a slice of its own, with a
+Metal2 pin bar and its Via1 in row B for every net the stage touches. It
+uses the single-stage placer and a Metal1 router with negotiated
+congestion, and adds up to three columns where the pins need room.
+``wilt/layout/joined.py`` then abuts the eleven stage slices in the stage
+list's order, in the mirror set that needs the fewest trunk rows and then
+the shortest trunks. Every net that meets more than one stage gets a
+Metal3 trunk, with a Metal2 branch and a Via2 at each of its pins (design
+review row 20).
+
+- The trunks run on the 0.42 um track grid at y = 0.84, 1.26, 2.10, 2.52
+  and 2.94 um. That keeps Mn_b from the Metal3 of a Via2 on either rail,
+  and from each pin's Via1. Left-edge packing with one empty column between
+  trunks on a row puts the eight nets that meet more than one stage on all five rows.
+- A branch runs only in the column of its pin, so no two branches meet. A
+  short branch grows away from its trunk to Mn_d.
+- CLK, D, RESET_B, Q and Q_N keep their Metal2 bars. RESET_B's bar is at
+  its leftmost stage, and its branch stops at the bar, so no obstruction
+  covers the pin. Every other Metal2 and all Metal3 are OBS in the LEF.
+  Metal3 at y = 1.68 um stays free over the pins, so the block router
+  reaches each pin from Metal3 there, or from Metal2 in its column.
+- No diffusion is shared between stages. Each stage keeps its own rails,
+  taps and side clearances, as a row cell does.
+
+=============  =======  ========
+Stage          Columns  Mirrored
+=============  =======  ========
+clock_n        4        yes
+clock_p        4        yes
+data           6        yes
+master_pass    5        yes
+master         4        yes
+master_hold    14       no
+slave_pass     5        yes
+slave          6        yes
+slave_hold     10       yes
+q              4        no
+q_n            4        no
+=============  =======  ========
+
+The flip-flop is 66 columns, 31.68 um, against the kit's 29 sites for
+sg13g2_dfrbp_1. Three things make up the factor of 2.3.
+
+- The hold gates take 24 columns, because the stack-matching sizer gives
+  their three-high and two-high stacks full drive.
+- Every pin of every stage needs a free column in row B, 33 pins in all.
+- Breaks between stages cost the end spacing of both neighbours.
+
+Signoff's ``drc``, ``lvs``, ``pex``, ``lef``, ``original``, ``abutment``
+and ``logic`` pass for wilt_dfrbp_1, and the routed block holds four of
+them. ``liberty`` and ``arcs`` wait for its characterisation and stand in
+``signoff/pending``.
+
+Flip-flop bench
+---------------
+
+``make flipflop`` runs ``benches/dfrbp_function.sp`` through
+``python -m wilt.flipflop`` on the netlist that ``signoff extract`` writes
+for wilt_dfrbp_1, at tt and 25 C, at 1.2 V with a 2 ns clock and at
+0.35 V with the clock scaled by vdd over on-current (1.21 us). The
+sequence resets in either clock phase, releases RESET_B in either phase,
+captures 0 and 1, and holds each value for 100 clock periods with the
+clock stopped high and with it stopped low, D set against the stored
+value. Every settled level of the run on 2026-12-20 is within 10 % of its
+rail, and the report is committed beside this note.

@@ -188,5 +188,14 @@ its row in ``signoff/pending``.
        to two spare columns at each stage boundary, left Metal1 clashes
        between the latch nets on wilt_dfrbp_1.
      - blocks a central cell
-     - Not decided. The draft is on the branch ``flipflop-slice-draft``.
-     - signoff ``drc`` and ``lvs`` on the slice (``plan:cell:wilt_dfrbp_1``)
+     - Each stage is routed alone as a slice with a pin for every net it
+       touches, and the abutted stages are joined by Metal3 trunks and
+       Metal2 branches, one branch per pin column. A Metal2 router on six
+       rows and the pin row, with negotiated congestion over 100 rounds,
+       left shared nodes in each of the 256 mirror sets it ranked best, and
+       in the best 64 with an empty column at every stage boundary, because
+       every clocked stage carries both clock phases. This departs from the plan's Metal1 and
+       poly only for internal wiring, and the Metal3 over the flip-flop is
+       OBS for the block router.
+     - signoff ``drc``, ``lvs``, ``lef`` and ``routed`` on wilt_dfrbp_1;
+       ``tests/test_stage_slice.py``

@@ -38,7 +38,9 @@ Via4 rules `Vn_*`, so a pin bar reads `Mn_a`, `Mn_b` and `Mn_d`.
 Metal1 tracks
 -------------
 
-Inside the slice all wiring is Metal1 and poly. We route it on seven
+Inside a single-stage slice all wiring is Metal1 and poly. The flip-flop
+joins its stages on Metal3 and Metal2 as well (the cells note says how). We
+route Metal1 on seven
 horizontal tracks. Their heights follow from the rules, so the table is what
 `Template` computes from the kit's values.
 

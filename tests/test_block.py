@@ -35,9 +35,12 @@ def read_block(text):
     return inputs, outputs, instances
 
 
+SEQUENTIAL = {entry.name for entry in catalogue.STAGE_CELLS}
+
+
 def directions():
     found = {}
-    for entry in catalogue.CELLS:
+    for entry in catalogue.CELLS + catalogue.STAGE_CELLS:
         cell = netlist.read_cell(entry.name, LEF)
         found[entry.name] = (set(cell.inputs), set(cell.outputs))
     return found
@@ -54,7 +57,7 @@ def block(request, tmp_path_factory):
 
 def test_every_catalogue_cell_appears(block):
     _, _, instances = block
-    assert {cell for cell, _, _ in instances} == {entry.name for entry in catalogue.CELLS}
+    assert {cell for cell, _, _ in instances} == {entry.name for entry in catalogue.CELLS} | SEQUENTIAL
 
 
 def test_every_input_is_driven_once(block):
@@ -72,12 +75,14 @@ def test_every_input_is_driven_once(block):
             assert connections[pin] in drivers, f"{name}.{pin} on undriven {connections[pin]}"
 
 
-def test_no_loop(block):
+def test_no_combinational_loop(block):
     inputs, _, instances = block
     pins = directions()
     driver = {net: name for cell, name, connections in instances
               for pin, net in connections.items() if pin in pins[cell][1]}
-    feeds = {name: {driver[connections[pin]] for pin in pins[cell][0] if connections[pin] in driver}
+    # a flip-flop's output starts a path, so loops through one are allowed
+    feeds = {name: {driver[connections[pin]] for pin in pins[cell][0]
+                    if connections[pin] in driver and cell not in SEQUENTIAL}
              for cell, name, connections in instances}
     done, active = set(), set()
 
@@ -115,7 +120,27 @@ def test_every_output_leaves_or_loads(block):
             assert connections[pin] in loaded or connections[pin] in outputs, f"{name}.{pin} floats"
 
 
+def test_shift_register_with_feedback(block):
+    inputs, _, instances = block
+    flops = [(name, c) for cell, name, c in instances if cell in SEQUENTIAL]
+    assert len(flops) == netlist.REGISTER
+    assert {"clk", "reset_b"} <= set(inputs)
+    assert all(c["CLK"] == "clk" and c["RESET_B"] == "reset_b" for _, c in flops)
+    for (_, earlier), (_, later) in zip(flops, flops[1:]):
+        assert later["D"] == earlier["Q"]
+    gate = [c for cell, _, c in instances if c.get("Y") == flops[0][1]["D"]]
+    assert len(gate) == 1 and {gate[0]["A"], gate[0]["B"]} == {flops[-1][1]["Q"], flops[-2][1]["Q"]}
+
+
 # REFUSALS
+
+def test_register_of_one_is_refused():
+    cells = netlist.row_cells(LEF)
+    nand = next(cell for cell in cells if cell.name == "wilt_nand2_1")
+    flipflop = netlist.register_cells(LEF)[0]
+    with pytest.raises(netlist.NetlistError, match="1 flip-flops"):
+        netlist.shift_register(netlist.Block(1), {}, flipflop, nand, length=1)
+
 
 def test_cell_without_lef_is_named(tmp_path, capsys):
     folder = tmp_path / "lef"

@@ -149,7 +149,8 @@ def main(argv=None):
         for vdd in args.vdd:
             corner = Corner(f"tt_{vdd:g}V", "tt", vdd, 25.0)
             period, rows = run_bench(entry.name, netlist, corner, args.out / f"tt_{vdd:g}V")
-            lines.append(f"{entry.name} on {netlist.name}, tt, 25 C, {vdd:g} V, clock period "
+            shown = netlist.resolve().relative_to(ROOT) if netlist.resolve().is_relative_to(ROOT) else netlist
+            lines.append(f"{entry.name} on {shown}, tt, 25 C, {vdd:g} V, clock period "
                          f"{period * 1e9:.4g} ns")
             for check, level, passed in rows:
                 misses += not passed

@@ -12,6 +12,8 @@ from wilt import catalogue  # noqa: E402
 from wilt.checks import CheckError, one_macro  # noqa: E402
 
 INSTANCES = 360
+# flip-flops in the shift register, which a NAND of its last two stages feeds
+REGISTER = 4
 FANOUT = 4
 FIRST_INPUTS = 16
 # at least this many outputs leave the block; unloaded ones always do
@@ -71,18 +73,52 @@ def row_cells(lef_folder):
     return [read_cell(entry.name, lef_folder) for entry in catalogue.CELLS]
 
 
+def register_cells(lef_folder):
+    return [read_cell(entry.name, lef_folder) for entry in catalogue.STAGE_CELLS]
+
+
 # NETLIST
 
-def generate(cells, seed=SEED, instances=INSTANCES, fanout=FANOUT):
-    """Acyclic: every input takes a primary input or an output of an earlier instance."""
+def shift_register(block, loads, flipflop, feedback, length=REGISTER):
+    """Flip-flops in a chain on their own clock and reset, the first fed by a NAND of the last two."""
+    if length < 2:
+        raise NetlistError(f"a shift register of {length} flip-flops has no last two stages")
+    for pin in ("CLK", "D", "RESET_B", "Q", "Q_N"):
+        if pin not in flipflop.inputs + flipflop.outputs:
+            raise NetlistError(f"{flipflop.name} has no pin {pin}")
+    block.inputs += ["clk", "reset_b"]
+    first = len(block.instances)
+    data = f"n_{first}_y"
+    for stage in range(length):
+        number = first + 1 + stage
+        connections = {"CLK": "clk", "D": data, "RESET_B": "reset_b",
+                       "Q": f"n_{number}_q", "Q_N": f"n_{number}_q_n"}
+        block.instances.append((f"u_{number}", flipflop, connections))
+        if stage:
+            loads[data] += 1
+        data = connections["Q"]
+        loads[connections["Q"]] = 0
+        loads[connections["Q_N"]] = 0
+    last, before = f"n_{first + length}_q", f"n_{first + length - 1}_q"
+    a, b = feedback.inputs[:2]
+    block.instances.insert(first, (f"u_{first}", feedback, {a: last, b: before, feedback.outputs[0]: f"n_{first}_y"}))
+    loads[last] += 1
+    loads[before] += 1
+
+
+def generate(cells, seed=SEED, instances=INSTANCES, fanout=FANOUT, register=None):
+    """Acyclic apart from the shift register: every other input takes a primary input or an
+    output of an earlier instance. register is (flip-flop, feedback gate)."""
     if instances < len(cells):
         raise NetlistError(f"{instances} instances cannot hold all {len(cells)} cells")
     random_ = random.Random(seed)
     block = Block(seed)
     loads = {}
+    if register is not None:
+        shift_register(block, loads, *register)
 
     def new_input():
-        net = f"in_{len(block.inputs)}"
+        net = f"in_{sum(1 for name in block.inputs if name.startswith('in_'))}"
         block.inputs.append(net)
         loads[net] = 0
         return net
@@ -93,7 +129,8 @@ def generate(cells, seed=SEED, instances=INSTANCES, fanout=FANOUT):
     random_.shuffle(kinds)
     kinds += [random_.choice(cells) for _ in range(instances - len(cells))]
 
-    for number, cell in enumerate(kinds):
+    first = len(block.instances)
+    for number, cell in enumerate(kinds, start=first):
         connections = {}
         for pin in cell.inputs:
             taken = set(connections.values())
@@ -114,13 +151,13 @@ def generate(cells, seed=SEED, instances=INSTANCES, fanout=FANOUT):
         block.instances.append((f"u_{number}", cell, connections))
 
     # unloaded outputs leave the block, and some loaded ones with them
-    driven = [net for net in loads if not net.startswith("in_")]
+    driven = [net for net in loads if net.startswith("n_")]
     leaving = [net for net in driven if loads[net] == 0]
     loaded = [net for net in driven if loads[net] > 0]
     leaving += random_.sample(loaded, max(0, min(len(loaded), OUTPUTS - len(leaving))))
     renamed = {net: f"out_{number}" for number, net in enumerate(sorted(leaving, key=driven.index))}
     block.outputs = list(renamed.values())
-    block.inputs = [net for net in block.inputs if loads[net] > 0]
+    block.inputs = [net for net in block.inputs if loads.get(net, 1) > 0]
     block.instances = [(name, cell, {pin: renamed.get(net, net) for pin, net in connections.items()})
                        for name, cell, connections in block.instances]
     return block
@@ -151,7 +188,9 @@ def main(argv=None):
     parser.add_argument("--out", required=True, type=Path)
     args = parser.parse_args(argv)
     try:
-        block = generate(row_cells(args.lef), args.seed)
+        cells = row_cells(args.lef)
+        feedback = next(cell for cell in cells if cell.name == "wilt_nand2_1")
+        block = generate(cells, args.seed, register=(register_cells(args.lef)[0], feedback))
     except NetlistError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

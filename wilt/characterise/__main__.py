@@ -7,7 +7,7 @@ from wilt.characterise import CharacteriseError
 from wilt.characterise.corners import LIMITS, read_corners
 from wilt.characterise.library import characterise, run_count, subjects_of
 from wilt.views.liberty import write_liberty
-from wilt.views.verilog import write_verilog
+from wilt.views.verilog import write_flipflop_verilog, write_verilog
 
 # specify delays come from the first corner at this table point
 SPECIFY_POINT = (2, 2)
@@ -64,6 +64,10 @@ def main(argv=None):
         cell = library[first.name][subject.name]
         text = write_verilog(subject.name, subject.expression, specify_timing(first, cell))
         write_atomic(args.build / "views" / "verilog" / f"{subject.name}.v", text)
+    # the flip-flop's model has no specify block until its own characterisation
+    for entry in catalogue.STAGE_CELLS:
+        text = write_flipflop_verilog(entry.name, *entry.inputs, entry.outputs)
+        write_atomic(args.build / "views" / "verilog" / f"{entry.name}.v", text)
     return 0
 
 

@@ -6,7 +6,7 @@ from itertools import permutations, product
 
 from wilt import tech
 from wilt.layout import primitives as prim
-from wilt.layout.primitives import Label, Shape, box
+from wilt.layout.primitives import Label, box
 from wilt.layout.template import TEMPLATE
 from wilt.tech import RAILS, rule, snap
 
@@ -180,7 +180,7 @@ def candidates(cell):
 
 
 # X PLACEMENT
-def place(placement, template, g):
+def place(placement, template, g, routed=("Y",), gaps=None):
     pitch = pitches(g)
     half = g["gate"] / 2
     for chain in placement.chains.values():
@@ -188,7 +188,7 @@ def place(placement, template, g):
         for region in chain.regions:
             counts[region.net] = counts.get(region.net, 0) + 1
         for region in chain.regions:
-            region.contact = (region.net in ("Y", RAILS[BANDS[chain.band]])
+            region.contact = (region.net in (*routed, RAILS[BANDS[chain.band]])
                               or counts[region.net] > 1
                               or region.left is None or region.right is None)
 
@@ -227,7 +227,7 @@ def place(placement, template, g):
                 if earlier:
                     low = max(low, x[max(earlier)] + pitch["break"])
                 low = max(low, margins[band] + pitch["end"] + half)
-        x.append(snap(low))
+        x.append(snap(low + (gaps or {}).get(slot, 0.0)))
     placement.x = x
 
     # contact windows
@@ -265,6 +265,22 @@ class Track:
     contacts: bool
 
 
+def tracks_of(template, g):
+    """The seven Metal1 tracks, from VSS up."""
+    n0, n1 = template.nmos_tracks
+    p0, p1, p2 = template.pmos_tracks
+    m1 = g["m1"] / 2
+    return [
+        Track("n0", n0, m1, "n", True),
+        Track("n1", n1, m1, "n", True),
+        Track("row_a", template.row_a, m1, "", False),
+        Track("row_b", template.row_b, template.via_pad_height / 2, "", False),
+        Track("p2", p2, m1, "p", True),
+        Track("p1", p1, m1, "p", True),
+        Track("p0", p0, m1, "p", True),
+    ]
+
+
 class Router:
     def __init__(self, placement, template, g, width_columns):
         self.p = placement
@@ -275,18 +291,7 @@ class Router:
         self.labels = []
         self.pins = {}
         self.used_columns = {}
-        n0, n1 = template.nmos_tracks
-        p0, p1, p2 = template.pmos_tracks
-        m1 = g["m1"] / 2
-        self.tracks = [
-            Track("n0", n0, m1, "n", True),
-            Track("n1", n1, m1, "n", True),
-            Track("row_a", template.row_a, m1, "", False),
-            Track("row_b", template.row_b, template.via_pad_height / 2, "", False),
-            Track("p2", p2, m1, "p", True),
-            Track("p1", p1, m1, "p", True),
-            Track("p0", p0, m1, "p", True),
-        ]
+        self.tracks = tracks_of(template, g)
         self.track_index = {t.name: i for i, t in enumerate(self.tracks)}
 
     # SHAPES
@@ -343,18 +348,23 @@ class Router:
             for region in chain.regions:
                 if region.net != rail:
                     continue
-                x = region.low if region.low == region.high else snap((region.low + region.high) / 2)
-                half = self.g["m1"] / 2
-                if band == "n":
-                    strap = self.m1(x - half, 0.0, x + half, track.y + track.half, rail)
-                else:
-                    strap = self.m1(x - half, track.y - track.half, x + half, self.t.height, rail)
-                for shape in (strap, self.contact_pad(x, track, rail)):
+                x, shapes = self.rail_strap(region, track, rail)
+                for shape in shapes:
                     if self.conflicts(shape, rail):
                         return False
                     self.shapes.append(shape)
                 self.shapes.append(prim.contact(x, track.y, rail))
         return True
+
+    def rail_strap(self, region, track, rail):
+        """Contact column of a rail region, its strap to the rail and its contact pad."""
+        x = region.low if region.low == region.high else snap((region.low + region.high) / 2)
+        half = self.g["m1"] / 2
+        if region.band == "n":
+            strap = self.m1(x - half, 0.0, x + half, track.y + track.half, rail)
+        else:
+            strap = self.m1(x - half, track.y - track.half, x + half, self.t.height, rail)
+        return x, (strap, self.contact_pad(x, track, rail))
 
     # TERMINALS
     def region_nodes(self, region):
@@ -452,21 +462,7 @@ class Router:
         return None
 
     def dijkstra(self, net, sources, targets, xs, x_index, endpoint_ok):
-        queue = [(0.0, s) for s in sorted(sources)]
-        heapq.heapify(queue)
-        best = {s: 0.0 for s in sources}
-        back = {}
-        while queue:
-            cost, node = heapq.heappop(queue)
-            if cost > best.get(node, math.inf) + 1e-12:
-                continue
-            if node in targets:
-                for index, kind in targets[node]:
-                    if endpoint_ok(node, kind):
-                        path = [node]
-                        while path[-1] in back:
-                            path.append(back[path[-1]])
-                        return list(reversed(path)), (index, kind)
+        def moves(node):
             x, t = node
             i = x_index[x]
             steps = []
@@ -482,15 +478,10 @@ class Router:
                 if not self.may_use(node, step, net):
                     continue
                 if step[1] == t:
-                    length = abs(step[0] - x)
+                    yield step, (abs(step[0] - x),)
                 else:
-                    length = abs(self.tracks[step[1]].y - self.tracks[t].y) + 0.3
-                new = cost + length
-                if new < best.get(step, math.inf) - 1e-12:
-                    best[step] = new
-                    back[step] = node
-                    heapq.heappush(queue, (new, step))
-        return None
+                    yield step, (abs(self.tracks[step[1]].y - self.tracks[t].y) + 0.3,)
+        return shortest_path(sources, targets, endpoint_ok, moves)
 
     def may_use(self, a, b, net):
         if (a, b) in self.blocked or (b, a) in self.blocked:
@@ -598,6 +589,38 @@ class Router:
             if not self.conflicts(shape, gate):
                 return [shape]
         return None
+
+
+def shortest_path(sources, targets, accept, moves):
+    """Dijkstra from a set of nodes to the first target node that accept takes.
+
+    targets maps a node to its (index, kind) pairs; moves(node) gives each
+    step with its costs, added in turn. Returns (path, (index, kind)) or None.
+    """
+    queue = [(0.0, s) for s in sorted(sources)]
+    heapq.heapify(queue)
+    best = {s: 0.0 for s in sources}
+    back = {}
+    while queue:
+        cost, node = heapq.heappop(queue)
+        if cost > best.get(node, math.inf) + 1e-12:
+            continue
+        if node in targets:
+            for index, kind in targets[node]:
+                if accept(node, kind):
+                    path = [node]
+                    while path[-1] in back:
+                        path.append(back[path[-1]])
+                    return list(reversed(path)), (index, kind)
+        for step, costs in moves(node):
+            new = cost
+            for part in costs:
+                new += part
+            if new < best.get(step, math.inf) - 1e-12:
+                best[step] = new
+                back[step] = node
+                heapq.heappush(queue, (new, step))
+    return None
 
 
 def _runs(path):

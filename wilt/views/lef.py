@@ -7,18 +7,18 @@ def _rect(shape):
     return f"RECT {shape.x0:.3f} {shape.y0:.3f} {shape.x1:.3f} {shape.y1:.3f} ;"
 
 
-def write_lef(slice_, port_order):
-    """Abstract of a drawn slice: Metal2 pins, full-width rails, Metal1 OBS."""
+def write_lef(slice_, port_order, outputs=("Y",)):
+    """Abstract of a drawn slice: Metal2 pins, full-width rails, and OBS on every other metal."""
     s = slice_
     lines = [HEADER, "VERSION 5.8 ;", "BUSBITCHARS \"[]\" ;", "DIVIDERCHAR \"/\" ;", "",
              f"MACRO {s.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {s.name} 0 0 ;",
              f"  SIZE {s.width:.3f} BY {s.height:.3f} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
     pins = [p for p in port_order if p not in ("VDD", "VSS")]
     for pin in pins:
-        direction = "OUTPUT" if pin == "Y" else "INPUT"
+        direction = "OUTPUT" if pin in outputs else "INPUT"
         shapes = [x for x in s.shapes if x.layer == tech.METAL2_PIN and x.net == pin]
         # no LAYER: the pins are on Metal2 and the gate area counts on every layer
-        if pin == "Y":
+        if pin in outputs:
             antenna = [f"    ANTENNADIFFAREA {s.record['diffusion_um2'][pin]:.4f} ;"]
         else:
             antenna = ["    ANTENNAMODEL OXIDE1 ;", f"    ANTENNAGATEAREA {s.record['gate_um2'][pin]:.4f} ;"]
@@ -39,5 +39,12 @@ def write_lef(slice_, port_order):
                     and (x.x1 - x.x0) < s.width - 1e-9})
     lines += ["  OBS", "    LAYER Metal1 ;"]
     lines += [f"      RECT {a:.3f} {b:.3f} {c:.3f} {d:.3f} ;" for a, b, c, d in inner + rails]
+    # branches and trunks of a joined slice
+    bars = {(x.x0, x.y0, x.x1, x.y1) for x in s.shapes if x.layer == tech.METAL2_PIN}
+    for layer, name in ((tech.METAL2, "Metal2"), (tech.METAL3, "Metal3")):
+        found = sorted({(x.x0, x.y0, x.x1, x.y1) for x in s.shapes if x.layer == layer} - bars)
+        if found:
+            lines += [f"    LAYER {name} ;"]
+            lines += [f"      RECT {a:.3f} {b:.3f} {c:.3f} {d:.3f} ;" for a, b, c, d in found]
     lines += ["  END", f"END {s.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)

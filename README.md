@@ -4,7 +4,9 @@ WILT (Weak-Inversion Logic Testchip) is a small cell library and test die on
 IHP SG13G2. Each cell starts as a Boolean expression in `wilt/catalogue.py`.
 The compiler derives its pull-down network and the dual pull-up, the sizer
 matches stacks to the unit inverter, and the slice generator draws the cell
-with gdstk in a template of 3.78 um rows. The SPICE and LEF views are
+with gdstk in a template of 3.78 um rows. The flip-flop is a list of
+stages, each drawn as a slice and joined to the others on Metal3 and
+Metal2 in one slice. The SPICE and LEF views are
 written from the same cell and committed under `cells/`. Our
 characteriser runs ngspice on the netlist that `signoff extract` writes and
 gives Liberty for each locked corner, and the Verilog takes its `specify`
@@ -26,13 +28,13 @@ the path it looked in.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every catalogue cell: `build/gds/`, `build/views/`, `build/records/` |
+| `make` | builds every catalogue cell and the flip-flop: `build/gds/`, `build/views/`, `build/records/` |
 | `make check` | the test command: build, `signoff extract`, characterise, the routed block, pytest, print `signoff/pending`, `signoff run signoff/wilt.toml` |
-| `make characterise` | `build/lib/wilt_CORNER.lib` and `build/views/verilog/CELL.v` with its `specify` block |
+| `make characterise` | `build/lib/wilt_CORNER.lib` and `build/views/verilog/CELL.v`, with a `specify` block for the combinational cells |
 | `make views` | copies the built views and Liberty over `cells/`, for a commit |
 | `make block` | writes `build/block/block.v` with every row cell and places and routes it with OpenROAD into `build/block/routed.odb`, `.def` and `.gds` |
 | `make block-picture` | renders the routed block with KLayout to `build/block/routed.png` |
-| `make flipflop` | writes the flip-flop's schematic and Verilog model from its stage list and runs its function bench at 1.2 V and 0.35 V, into `doc/reports/flipflop_function.txt` |
+| `make flipflop` | runs the flip-flop's function bench on its extracted netlist at 1.2 V and 0.35 V, into `doc/reports/flipflop_function.txt` |
 | `make kit-comparison` | characterises sg13g2_inv_1 and sg13g2_nand2_1 beside ours at the typical corner, into `doc/reports/kit_comparison.txt` |
 | `make pictures` | renders each slice with `klayout -zz` to `build/pictures/CELL.png` |
 
@@ -63,7 +65,7 @@ another kit, and passes `PDK_ROOT` on from the environment.
 | Folder | Contents |
 |---|---|
 | `wilt/logic` | expression parser, networks, sizing and folding, stage lists of multi-stage cells |
-| `wilt/layout` | template, primitives, slice placement and routing |
+| `wilt/layout` | template, primitives, slice placement and routing, stage slices and their joining |
 | `wilt/views` | SPICE, LEF, Verilog and Liberty writers |
 | `wilt/characterise` | ngspice benches, tables and the kit comparison |
 | `wilt/flipflop.py`, `benches/` | the flip-flop's function bench and its deck, the drive ratio deck |
