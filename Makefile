@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all library views extract characterise kit-comparison flipflop netlist block route block-picture test check-logic pictures signoff check clean
+.PHONY: all library views extract characterise kit-comparison flipflop flipflop-study netlist block route block-picture test check-logic pictures signoff check clean
 
 all: library
 
@@ -42,6 +42,14 @@ characterise: extract
 flipflop: extract
 	$(PYTHON) -m wilt.flipflop 1.2 0.35 --netlist build/extracted/wilt_dfrbp_1.spice \
 	  --report doc/reports/flipflop_function.txt
+
+# toggle limit and lowest working supply at tt, ss, sf and fs, ours and the kit's;
+# not in CI (design review 19)
+flipflop-study: extract
+	signoff extract signoff/wilt.toml sg13g2_dfrbp_1
+	$(PYTHON) -m wilt.divider wilt_dfrbp_1 --report doc/reports/flipflop_study.txt
+	$(PYTHON) -m wilt.divider sg13g2_dfrbp_1 --report doc/reports/kit_flipflop_study.txt
+	$(PYTHON) -m wilt.characterise.compare --flipflop --report doc/reports/kit_flipflop.txt
 
 kit-comparison: extract
 	$(PYTHON) -m wilt.characterise.compare --report doc/reports/kit_comparison.txt

@@ -15,8 +15,10 @@ xdut {ports} {cell}
 .control
 * An OpenMP build of ngspice runs two threads unless told otherwise.
 set num_threads=1
-* Trapezoidal steps ring at ten steps a period; gear does not.
-option method=gear
+* Trapezoidal steps ring at ten steps a period; gear does not. Below 0.4 V the
+* currents and charges of the stack nets fall under the default abstol and
+* chgtol, and at ss the step then shrank to nothing.
+option method=gear abstol=1e-16 chgtol=1e-18
 tran {step} {stop} 0 {step}
 {measures}
 .endc

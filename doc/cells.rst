@@ -198,10 +198,102 @@ sg13g2_dfrbp_1. Three things make up the factor of 2.3.
 - Every pin of every stage needs a free column in row B, 33 pins in all.
 - Breaks between stages cost the end spacing of both neighbours.
 
-Signoff's ``drc``, ``lvs``, ``pex``, ``lef``, ``original``, ``abutment``
-and ``logic`` pass for wilt_dfrbp_1, and the routed block holds four of
-them. ``liberty`` and ``arcs`` wait for its characterisation and stand in
-``signoff/pending``.
+Every signoff check that applies to a row cell passes for wilt_dfrbp_1,
+and the routed block holds four of them.
+
+Flip-flop timing
+----------------
+
+The characteriser gives wilt_dfrbp_1 its Liberty at both locked corners
+(the note Characterisation says how). Clock-to-Q and RESET_B to Q are at a
+slew of 0.18 ns times the corner's scale and a load of 15 fF, the
+constraints at clock and D or RESET_B slews of 0.18 ns times the scale.
+The figures are from the run on 2026-12-20 whose libraries are committed.
+
+=======================  ==============  ================
+Figure                   typ_1p20V_25C   slow_1p08V_125C
+=======================  ==============  ================
+CLK to Q, rise / fall    380 / 433 ps    620 / 708 ps
+RESET_B to Q, fall       194 ps          316 ps
+Setup, D rise / fall     90 / 61 ps      154 / 101 ps
+Hold, D rise / fall      -51 / 43 ps     -88 / 69 ps
+Recovery / removal       86 / -63 ps     147 / -111 ps
+CLK high / low pulse     171 / 157 ps    282 / 252 ps
+RESET_B low pulse        96 ps           154 ps
+CLK / D / RESET_B        4.0 / 5.3 / 19.2 fF  3.9 / 5.1 / 18.5 fF
+Leakage, mean            1.01 nW         4.79 nW
+=======================  ==============  ================
+
+RESET_B loads 19 fF. It drives the data NAND, the slave's NAND and the
+master's hold gate, where stack matching gives it three fingers in each
+band.
+
+Flip-flop beside the kit's
+--------------------------
+
+``make flipflop-study`` extracts sg13g2_dfrbp_1 with ``signoff extract``
+and characterises it with our tool beside wilt_dfrbp_1 at typ_1p20V_25C,
+at the same points. The table is its report of 2026-12-20, committed
+beside this note. Clock-to-Q is at a clock slew of 0.06 ns and 15 fF, setup
+and hold at clock and D slews of 0.18 ns, leakage is the mean of the 12
+states, and the energy is one capture of 1 and one of 0.
+
+================  ==========  ============  ============  ============  =========  ======
+Cell              Area (um²)  CLK-Q r / f   Setup r / f   Hold r / f    Leak (pW)  E (fJ)
+================  ==========  ============  ============  ============  =========  ======
+wilt_dfrbp_1      119.75      327 / 379     90 / 61       -51 / 43      1008       115
+sg13g2_dfrbp_1    52.62       214 / 210     176 / 157     -35 / -53     506        53
+================  ==========  ============  ============  ============  =========  ======
+
+- The kit's flip-flop takes 35 to 45 % less time from the clock, and it
+  needs about twice our setup time. The sum of setup and clock-to-Q
+  differs by less than 10 % on rising data.
+- We spend twice the leakage and the energy, in line with the area and
+  the full-drive hold gates.
+
+Toggle limit and lowest supply
+------------------------------
+
+``make flipflop-study`` runs ``python -m wilt.divider`` on the extracted
+wilt_dfrbp_1 and sg13g2_dfrbp_1 at 25 C. The toggle limit is the shortest
+clock period at which the flip-flop with D on Q_N still divides by two over
+eight edges after reset, from eight bisection steps in log period between
+eight times the function bench's period and 64 times less. The lowest
+supply is the least at which the function bench passes and the divider
+divides, both at eight times the function bench's period, from six
+bisection steps between 0.05 and 0.5 V. Both reports of the run on
+2026-12-20 are committed beside this note. Toggle limits in ns:
+
+=======  ====================================  ====================================
+Supply   wilt_dfrbp_1 (tt, ss, sf, fs)         sg13g2_dfrbp_1 (tt, ss, sf, fs)
+=======  ====================================  ====================================
+1.2 V    0.394, 0.487, 0.386, 0.399            0.309, 0.394, 0.302, 0.318
+0.9 V    0.859, 1.21, 0.854, 0.875             0.707, 1.05, 0.692, 0.744
+0.6 V    5.34, 12.7, 6.48, 5.44                4.39, 11.2, 5.42, 5.10
+0.45 V   47.6, 262, 88.3, 48.5                 40.5, 257, 75.1, 50.1
+0.35 V   473, 4090, 1025, 450                  383, 3771, 816, 457
+0.3 V    1574, 16040, 3475, 1452               1233, 14080, 2594, 1405
+0.25 V   5103, 59720, 11010, 4671              3871, 49940, 8491, 4237
+0.2 V    15610, 207900, fails, 14320           11650, 168300, fails, 11970
+=======  ====================================  ====================================
+
+=======  ============  ==============
+Process  wilt_dfrbp_1  sg13g2_dfrbp_1
+=======  ============  ==============
+tt       0.127 V       0.141 V
+ss       0.120 V       0.134 V
+sf       0.212 V       0.226 V
+fs       0.099 V       0.134 V
+=======  ============  ==============
+
+- Ours needs a 1.18 to 1.34 times longer period than the kit's at tt and
+  sf, and 0.97 to 1.26 times at ss and fs.
+- Neither divides at sf and 0.2 V, and sf sets the lowest supply of both,
+  so the die's lowest supply from the flip-flop is 0.212 V with ours.
+- The study's clock is eight times the function bench's because the bench
+  scales its period by vdd over the summed on-currents, which favours sf
+  and fs. At sf and 0.35 V our flip-flop missed captures at the bench's
+  843 ns and divided at four times that.
 
 Flip-flop bench
 ---------------

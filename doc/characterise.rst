@@ -56,15 +56,67 @@ Run count and errors
 
 The runs for a library are one scale run for each corner, and for each cell
 and corner one leakage run and 25 runs for each side state of each arc. The
-four central cells have 18 side states over their arcs, so two corners need
-910 runs, against the plan's budget of about 1,500. A pytest holds the
-count to that budget.
+four combinational cells have 18 side states over their arcs, so two corners
+need 910 runs, against the plan's budget of about 1,500. A pytest holds the
+count to that budget. The flip-flop adds, for each corner, its leakage run,
+25 capture runs, 100 clear runs and 57 searches of six runs each, 468 runs
+a corner, and a pytest holds that count too. They took 61
+CPU-minutes on six workers, against the plan's 8 CPU-minutes for the
+searches, so the characterise step runs well past its 10 minutes in CI
+(``signoff/pending``).
 
 A run that fails to converge, loses a measurement or misses a limit stops
 the whole library with an error that names the cell, the arc, the side
 state, the corner and the table point. Both Liberty files are removed before
 the runs start and written only when every run has passed, so no library is
 left with a hole in it.
+
+Flip-flop
+---------
+
+wilt_dfrbp_1 is characterised in the same run and written into the same
+two libraries, with an ``ff (IQ, IQN)`` group that clocks D on the rising
+edge of CLK and clears on RESET_B low. Its benches are in
+``wilt/characterise/sequential.py``, on the same extracted netlist and
+index grid, with the same load on Q and Q_N.
+
+=====================  ===========================================================
+Item                   Definition
+=====================  ===========================================================
+CLK to Q and Q_N       ``rising_edge`` tables over clock slew and load: a capture of 1, then of 0
+RESET_B to Q and Q_N   ``clear`` tables over RESET_B slew and load: a stored 1 cleared, at the slowest of the four CLK and D states, each output edge on its own
+Setup and hold         ``setup_rising`` and ``hold_rising`` for D rising and falling, 3 by 3 over clock and D slews 0, 2 and 4 of the grid
+Recovery and removal   ``recovery_rising`` and ``removal_rising`` for RESET_B rising, 3 by 3 over clock and RESET_B slews
+Pulse widths           ``min_pulse_width_high`` and ``_low`` of CLK and ``_low`` of RESET_B, with the sharpest edges of the grid
+Pin capacitance        charge over swing: CLK on its edges that move no output, D on its edges with CLK low, RESET_B on a clear, at slew index 2 and the least load
+Leakage                12 states of CLK, D, RESET_B and Q, from an operating point with the latch nets set by ``.nodeset``
+Internal energy        each capture's energy split evenly between Q and Q_N, likewise each clear; CLK, D and RESET_B carry the energy of their edges that move no output
+=====================  ===========================================================
+
+- A constraint is met when Q passes half the swing no later than 1.1 times
+  the clock-to-Q delay of that edge after the clock's 50 % crossing, and
+  ends within 1 % of its rail. For removal Q must stay under 10 % of the
+  swing, and for the RESET_B pulse it must fall in 1.1 times the clear
+  delay. Every margin is measured between 50 % crossings.
+- The search scans 8 margins in one transient, from minus to plus half the
+  two ramps and 0.5 ns times the corner's scale, scans 8 more across the
+  last failure and the first pass after it, and then bisects four times.
+  The table takes the passing end, so it never claims less margin than the
+  netlist needs.
+- The leakage of a transient's tail is wrong here. The nets between series
+  devices of the hold gates settle through leakage alone, in microseconds,
+  so an average 1 ns after an edge read 50 to 130 nW against about 1 nW
+  from an operating point. A netlist without our latch nets, such as the
+  kit's flip-flop, is walked into each state in a transient and held there
+  for 20 us times the corner's scale instead. On wilt_dfrbp_1 at
+  typ_1p20V_25C the walk and the operating point agreed within 5 % in all
+  12 states.
+- The time step is 5 ps times the corner's scale, as in the plan, but never
+  finer than a fiftieth of the sharpest edge under test, and the scans take
+  steps twice as long. With 5 ps steps throughout, the slowest points cost
+  up to 260 s a search. A larger step tied to the slowest edge moved a
+  setup at a 0.02 ns clock and a 1.62 ns D by 9 %, so the step follows the
+  sharpest edge.
 
 What signoff judges and what we test
 ------------------------------------

@@ -84,8 +84,8 @@ its row in ``signoff/pending``.
      - costly
      - 3 by 3 constraint tables, one bracketing run, four bisection steps.
      - run budget test of the combinational cells (910 runs for two corners
-       against 1,500); the flip-flop's runs join it with
-       ``plan:characterise:flip-flop``
+       against 1,500) and the flip-flop's own run count; the step's time
+       is over budget (``plan:ci:characterise``)
    * - 10
      - Pins on a 0.42 um grid from each slice's edge fall off the Metal2
        tracks, and OpenROAD keeps violations it cannot clear.
@@ -150,8 +150,8 @@ its row in ``signoff/pending``.
        in either clock phase.
      - the flip-flop's function bench, with release in each clock phase, on
        the schematic in pytest at 1.2 V and 0.35 V; a pytest that removes the
-       slave's reset gate and must see a miss; signoff ``logic`` once the
-       slice exists (``plan:cell:wilt_dfrbp_1``)
+       slave's reset gate and must see a miss; signoff ``logic`` on the
+       slice
    * - 17
      - Third review, rings. The kit's flip-flop toggles only 1.57 times
        faster than an 11-stage ring at 0.35 V, so the rule of twice the
@@ -159,8 +159,8 @@ its row in ``signoff/pending``.
      - wrong result
      - Each ring's stage count comes from the flip-flop's toggle table at
        every study supply and the die's lowest, at tt, ss, sf and fs.
-     - the toggle table (``plan:characterise:flip-flop``) and the divider
-       rows (``plan:structure:divider``)
+     - the toggle table of ``make flipflop-study`` and the divider rows
+       (``plan:structure:divider``)
    * - 18
      - Third review, corners. The kit's flip-flop never captures at sf and
        0.2 V while tt, ss and fs divide there, so rows at tt and ss alone
@@ -177,8 +177,8 @@ its row in ``signoff/pending``.
      - CI checks the first two divider stages and the later stages' wiring;
        the whole count and the kit's cells are make targets with committed
        reports.
-     - CI step times (``plan:structure:divider-count``,
-       ``plan:characterise:kit-cells``)
+     - CI step times (``plan:structure:divider-count``); the kit's
+       flip-flop is in ``make flipflop-study``
    * - 20
      - Flip-flop layout. Every stage's output runs on Metal1 from the nMOS
        band to the pMOS band, the latch nets must cross those runs, and a

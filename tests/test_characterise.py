@@ -7,7 +7,7 @@ import pytest
 
 from liberty_tables import arc, table
 from wilt import tech
-from wilt.catalogue import CELLS
+from wilt.catalogue import CELLS, STAGE_CELLS
 from wilt.characterise import CharacteriseError
 from wilt.characterise.__main__ import main
 from wilt.characterise.arcs import Arc, arcs_of
@@ -15,7 +15,7 @@ from wilt.characterise.bench import (ARC_VALUES, Point, arc_deck, arc_figures, c
                                      models_path, read_ports)
 from wilt.characterise.corners import (LIMITS, LOADS_PF, SLEWS_NS, Corner, grid, read_corners,
                                        round_scale)
-from wilt.characterise.library import Subject, arc_tables, run_count, worst
+from wilt.characterise.library import Register, Subject, arc_tables, run_count, worst
 from wilt.ngspice import parse_values, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -329,8 +329,11 @@ def test_pin_that_is_not_unate_is_refused():
 
 # RUN BUDGET
 
-def catalogue_runs():
-    subjects = [Subject(entry.name, entry.expression, "unused.spice", 1.0) for entry in CELLS]
+def catalogue_runs(sequential=False):
+    if sequential:
+        subjects = [Register(entry.name, "unused.spice", 1.0) for entry in STAGE_CELLS]
+    else:
+        subjects = [Subject(entry.name, entry.expression, "unused.spice", 1.0) for entry in CELLS]
     return run_count(subjects, read_corners(LIMITS))
 
 
@@ -341,6 +344,9 @@ def test_run_count_is_within_budget():
 def test_run_count_is_the_hand_count():
     # side states: inv 1, nand2 2, aoi21 1+1+3, oaoi211 5+3+1+1
     assert catalogue_runs() == 2 * (1 + 4 + 25 * 18)
+    # the flip-flop: leakage, 25 capture decks and 25 clear decks in each of 4 side states,
+    # then 6 tables of 9 searches and 3 pulse widths, each two scans and four bisection steps
+    assert catalogue_runs(sequential=True) == 2 * (1 + 1 + 5 * 25 + (6 * 9 + 3) * 6)
 
 
 # SPECIFY DELAYS

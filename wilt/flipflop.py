@@ -75,9 +75,10 @@ def waveform(events, period, vdd):
     return " ".join(f"{t!r} {v!r}" for t, v in points)
 
 
-def period_at(corner):
+def period_at(corner, workdir=None):
+    """The function bench's clock period at a corner; workdir holds the scale runs."""
     reference = Corner("reference", "tt", 1.2, 25.0)
-    workdir = ROOT / "build" / "flipflop" / "scale"
+    workdir = workdir or ROOT / "build" / "flipflop" / "scale"
     return PERIOD_1P2V * stage_time(corner, workdir) / stage_time(reference, workdir)
 
 
@@ -101,7 +102,7 @@ def deck(cell, netlist, ports, corner, period):
 def run_bench(cell, netlist, corner, workdir, period=None):
     """(check, level in V, passed) for every check of the sequence."""
     ports = read_ports(netlist, cell)
-    period = period or period_at(corner)
+    period = period or period_at(corner, Path(workdir) / "scale")
     names = [f"check{number}" for number in range(len(CHECKS))]
     try:
         values = parse_values(run_deck(deck(cell, Path(netlist).resolve(), ports, corner, period),

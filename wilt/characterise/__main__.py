@@ -18,12 +18,34 @@ def library_name(corner):
 
 
 def specify_timing(corner, cell):
+    if cell.get("kind") == "flipflop":
+        return flipflop_timing(corner, cell)
     i, j = SPECIFY_POINT
     grid = cell["grid"]
     delays = {arc["pin"]: (arc["tables"]["cell_rise"][i][j] * 1e9, arc["tables"]["cell_fall"][i][j] * 1e9)
               for arc in cell["arcs"]}
     return dict(library=f"{library_name(corner)}.lib", slew=grid.slews[i], load=grid.loads[j],
                 delays=delays)
+
+
+def flipflop_timing(corner, cell):
+    """Delays at SPECIFY_POINT and checks at the middle of the constraint tables, in ns."""
+    i, j = SPECIFY_POINT
+    grid = cell["grid"]
+    middle = len(cell["constraint_slews"]) // 2
+    clock = {pin: (tables["cell_rise"][i][j] * 1e9, tables["cell_fall"][i][j] * 1e9)
+             for pin, tables in cell["clock_tables"].items()}
+    clear = {pin: next(tables[name][i][j] for name in ("cell_rise", "cell_fall") if name in tables) * 1e9
+             for pin, tables in cell["clear_tables"].items()}
+    checks = {kind: table[middle][middle] * 1e9 for kind, table in cell["constraints"].items()}
+    pulses = {kind: value * 1e9 for kind, value in cell["pulses"].items()}
+    return dict(library=f"{library_name(corner)}.lib", slew=grid.slews[i], load=grid.loads[j],
+                clock=clock, clear=clear,
+                setup=(checks["setup_rise"], checks["setup_fall"]),
+                hold=(checks["hold_rise"], checks["hold_fall"]),
+                recovery=checks["recovery"], removal=checks["removal"],
+                clock_high=pulses["pulse_clock_high"], clock_low=pulses["pulse_clock_low"],
+                clear_low=pulses["pulse_clear_low"])
 
 
 def write_atomic(path, text):
@@ -41,7 +63,7 @@ def main(argv=None):
     parser.add_argument("--limits", default=LIMITS, type=Path)
     parser.add_argument("--jobs", type=int, default=None, help="workers (default: the cores given)")
     args = parser.parse_args(argv)
-    names = args.cells or [entry.name for entry in catalogue.CELLS]
+    names = args.cells or [entry.name for entry in catalogue.CELLS + catalogue.STAGE_CELLS]
     outputs = []
     try:
         corners = read_corners(args.limits)
@@ -60,14 +82,16 @@ def main(argv=None):
         write_atomic(path, write_liberty(library_name(corner), corner, library[corner.name]))
         print(f"{path}  slew scale {scales[corner.name]:g}")
     first = corners[0]
+    staged = {entry.name: entry for entry in catalogue.STAGE_CELLS}
     for subject in subjects:
         cell = library[first.name][subject.name]
-        text = write_verilog(subject.name, subject.expression, specify_timing(first, cell))
+        if subject.name in staged:
+            entry = staged[subject.name]
+            text = write_flipflop_verilog(entry.name, *entry.inputs, entry.outputs,
+                                          specify_timing(first, cell))
+        else:
+            text = write_verilog(subject.name, subject.expression, specify_timing(first, cell))
         write_atomic(args.build / "views" / "verilog" / f"{subject.name}.v", text)
-    # the flip-flop's model has no specify block until its own characterisation
-    for entry in catalogue.STAGE_CELLS:
-        text = write_flipflop_verilog(entry.name, *entry.inputs, entry.outputs)
-        write_atomic(args.build / "views" / "verilog" / f"{entry.name}.v", text)
     return 0
 
 

@@ -10,6 +10,7 @@ from wilt.characterise import CharacteriseError
 from wilt.characterise.arcs import arcs_of, describe, input_states
 from wilt.characterise.bench import (ARC_VALUES, Point, arc_deck, arc_figures, check_ports,
                                      leakage_deck, models_path, read_ports)
+from wilt.characterise import sequential
 from wilt.characterise.corners import grid, round_scale, stage_time
 from wilt.ngspice import SimulationError, parse_values, run_deck
 
@@ -27,21 +28,38 @@ class Subject:
     drive: float = 1.0
 
 
+@dataclass(frozen=True)
+class Register:
+    """A flip-flop with the pins of sequential.PORTS."""
+    name: str
+    netlist: str
+    area: float
+    drive: float = 1.0
+
+
 # CELLS OF THE BUILD
+def layout_area(name, build):
+    record = build / "records" / f"{name}.json"
+    if not record.is_file():
+        raise CharacteriseError(f"{name}: no layout record at {record} (run make library)")
+    try:
+        return float(json.loads(record.read_text())["area_um2"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise CharacteriseError(f"{name}: layout record {record} gives no area_um2 "
+                                f"({type(error).__name__}: {error})") from None
+
+
 def subjects_of(names, build):
+    """Combinational cells by name, and each flip-flop of the catalogue named."""
+    staged = {entry.name: entry for entry in catalogue.STAGE_CELLS}
     subjects = []
     for name in names:
-        entry = catalogue.entry(name)
-        record = build / "records" / f"{name}.json"
-        if not record.is_file():
-            raise CharacteriseError(f"{name}: no layout record at {record} (run make library)")
-        try:
-            area = float(json.loads(record.read_text())["area_um2"])
-        except (ValueError, KeyError, TypeError) as error:
-            raise CharacteriseError(f"{name}: layout record {record} gives no area_um2 "
-                                    f"({type(error).__name__}: {error})") from None
         netlist = (build / "extracted" / f"{name}.spice").resolve()
-        subjects.append(Subject(name, entry.expression, netlist, area, entry.drive))
+        if name in staged:
+            subjects.append(Register(name, netlist, layout_area(name, build), staged[name].drive))
+            continue
+        entry = catalogue.entry(name)
+        subjects.append(Subject(name, entry.expression, netlist, layout_area(name, build), entry.drive))
     return subjects
 
 
@@ -52,10 +70,16 @@ def run_count(subjects, corners):
     """ngspice runs for a library: a scale run a corner, then a leakage run and a table of runs
     for every side state of every arc of each cell."""
     per_corner = 0
+    points = len(grid(1.0).slews) * len(grid(1.0).loads)
     for subject in subjects:
         per_corner += 1
+        if isinstance(subject, Register):
+            searches = len(searches_of(grid(1.0), {}))
+            per_corner += (1 + len(sequential.CLEAR_SIDES)) * points
+            per_corner += searches * (sequential.SCANS + sequential.BISECTIONS)
+            continue
         for arc in arcs_of(subject.expression):
-            per_corner += len(arc.states) * len(grid(1.0).slews) * len(grid(1.0).loads)
+            per_corner += len(arc.states) * points
     return len(corners) * (1 + per_corner)
 
 
@@ -135,6 +159,116 @@ def pin_capacitance(arc, figures):
     return dict(rise_capacitance=rise, fall_capacitance=fall, capacitance=max(rise, fall))
 
 
+# FLIP-FLOPS
+
+def searches_of(table_grid, captures, clears=None):
+    """(key, Search) of every constraint of a flip-flop at one corner.
+
+    captures and clears map (slew index, load index) to the delay decks'
+    figures, which give each search its reference delay; empty ones give 0.
+    """
+    slews = table_grid.slews
+
+    def reference(figures, key, name):
+        return figures[key][name] if figures else 0.0
+
+    found = []
+    for kind in ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal"):
+        watched = "q_rise_delay" if sequential.KINDS[kind].output == "rise" else "q_fall_delay"
+        for i in sequential.CONSTRAINT_SLEWS:
+            for j in sequential.CONSTRAINT_SLEWS:
+                search = sequential.Search(sequential.KINDS[kind], slews[i], slews[j],
+                                           reference(captures, (i, 0), watched), (i, j))
+                found.append(((kind, i, j), search))
+    sharp = sequential.PULSE_SLEW
+    for kind, figures, watched in (("pulse_clock_high", captures, "q_rise_delay"),
+                                   ("pulse_clock_low", captures, "q_rise_delay"),
+                                   ("pulse_clear_low", clears, "q_clear_delay")):
+        search = sequential.Search(sequential.KINDS[kind], slews[sharp], slews[sharp],
+                                   reference(figures, (sharp, 0), watched), (sharp, sharp))
+        found.append(((kind, sharp, sharp), search))
+    return found
+
+
+def register_figures(results, corner, subject, table_grid):
+    """Capture figures at each point, and the clear figures of the slowest side state there.
+
+    Each output's clear edge takes the side state whose delay to it is greatest,
+    and its slew and energy go with it.
+    """
+    captures, clears = {}, {}
+    for i in range(len(table_grid.slews)):
+        for j in range(len(table_grid.loads)):
+            captures[i, j] = results[corner.name, subject.name, "capture", i, j]
+            sides = [(side, results[corner.name, subject.name, "clear", i, j, side])
+                     for side in sequential.CLEAR_SIDES]
+            _, q = worst(sides, "q_clear_delay")
+            _, q_n = worst(sides, "qn_clear_delay")
+            clears[i, j] = dict(q, **{key: value for key, value in q_n.items() if key.startswith("qn_")})
+    return captures, clears
+
+
+def register_runs(subject, ports, corner, scale):
+    table_grid = grid(scale, subject.drive)
+    quiet = table_grid.slews[sequential.QUIET_SLEW]
+    return table_grid, {load: sequential.Run(subject.name, str(subject.netlist), ports, corner, scale,
+                                             load, quiet)
+                        for load in table_grid.loads}
+
+
+def flipflop_cell(subject, table_grid, figures):
+    """The Liberty writer's figures of one flip-flop at one corner, in SI units."""
+    size = range(len(table_grid.slews)), range(len(table_grid.loads))
+    captures, clears = figures["capture"], figures["clear"]
+
+    def table(source, name, share=1.0):
+        return [[source[i, j][name] * share for j in size[1]] for i in size[0]]
+
+    clock_tables = {
+        "Q": dict(cell_rise=table(captures, "q_rise_delay"), rise_transition=table(captures, "q_rise_slew"),
+                  cell_fall=table(captures, "q_fall_delay"), fall_transition=table(captures, "q_fall_slew"),
+                  # each capture's energy is shared between the two outputs, which both switch
+                  rise_power=table(captures, "capture1_energy", 0.5),
+                  fall_power=table(captures, "capture0_energy", 0.5)),
+        "Q_N": dict(cell_rise=table(captures, "qn_rise_delay"),
+                    rise_transition=table(captures, "qn_rise_slew"),
+                    cell_fall=table(captures, "qn_fall_delay"),
+                    fall_transition=table(captures, "qn_fall_slew"),
+                    rise_power=table(captures, "capture0_energy", 0.5),
+                    fall_power=table(captures, "capture1_energy", 0.5)),
+    }
+    clear_tables = {
+        "Q": dict(cell_fall=table(clears, "q_clear_delay"), fall_transition=table(clears, "q_clear_slew"),
+                  fall_power=table(clears, "clear_energy", 0.5)),
+        "Q_N": dict(cell_rise=table(clears, "qn_clear_delay"), rise_transition=table(clears, "qn_clear_slew"),
+                    rise_power=table(clears, "clear_energy", 0.5)),
+    }
+    point = (CAPACITANCE_SLEW, 0)
+    capture, clear = captures[point], clears[point]
+    pins = {}
+    for pin, (rise, fall) in ((sequential.CLOCK, ("clock_rise", "clock_fall")),
+                              (sequential.DATA, ("data_rise", "data_fall")),
+                              (sequential.CLEAR, ("clear_rise", "clear_fall"))):
+        source = clear if pin == sequential.CLEAR else capture
+        rise_c, fall_c = source[f"{rise}_capacitance"], source[f"{fall}_capacitance"]
+        pins[pin] = dict(rise_capacitance=rise_c, fall_capacitance=fall_c, capacitance=max(rise_c, fall_c))
+    energy = {sequential.CLOCK: (capture["clock_rise_energy"], capture["clock_fall_energy"]),
+              sequential.DATA: (capture["data_rise_energy"], capture["data_fall_energy"]),
+              sequential.CLEAR: (clear["release_energy"], 0.0)}
+    constraints = {}
+    for (kind, i, j), value in figures["constraints"].items():
+        constraints.setdefault(kind, {})[i, j] = value
+    order = sequential.CONSTRAINT_SLEWS
+    tables = {kind: [[values[i, j] for j in order] for i in order]
+              for kind, values in constraints.items() if not sequential.KINDS[kind].pulse}
+    pulses = {kind: next(iter(values.values())) for kind, values in constraints.items()
+              if sequential.KINDS[kind].pulse}
+    return dict(name=subject.name, kind="flipflop", area=subject.area, grid=table_grid,
+                constraint_slews=tuple(table_grid.slews[k] for k in order), pins=pins,
+                leakage=figures["leakage"], clock_tables=clock_tables, clear_tables=clear_tables,
+                constraints=tables, pulses=pulses, energy=energy)
+
+
 # LIBRARY
 
 def characterise(subjects, corners, workdir, jobs=None, log=print):
@@ -142,11 +276,15 @@ def characterise(subjects, corners, workdir, jobs=None, log=print):
     workdir = Path(workdir)
     models = models_path()
     jobs = jobs or len(os.sched_getaffinity(0))
-    cells = []
+    cells, registers = [], []
     for subject in subjects:
+        ports = read_ports(subject.netlist, subject.name)
+        if isinstance(subject, Register):
+            sequential.check_ports(subject.name, ports)
+            registers.append((subject, ports))
+            continue
         arcs = arcs_of(subject.expression)
         inputs = [arc.pin for arc in arcs]
-        ports = read_ports(subject.netlist, subject.name)
         check_ports(subject.name, ports, inputs)
         cells.append((subject, arcs, inputs, ports))
 
@@ -157,9 +295,25 @@ def characterise(subjects, corners, workdir, jobs=None, log=print):
     plans = [(corner, subject, arcs, inputs, ports, grid(scales[corner.name], subject.drive))
              for corner in corners for subject, arcs, inputs, ports in cells]
 
-    points, futures = {}, {}
+    points, futures, searches = {}, {}, {}
     started = time.monotonic()
     with ProcessPoolExecutor(max_workers=jobs) as pool:
+        # a flip-flop's delays go first, since its constraint searches start from them
+        for corner in corners:
+            folder = workdir / corner.name
+            for subject, ports in registers:
+                table_grid, runs = register_runs(subject, ports, corner, scales[corner.name])
+                first = table_grid.loads[0]
+                futures[pool.submit(_in_worker, sequential.leakage_job, runs[first], models, folder)] = \
+                    (corner.name, subject.name, "leakage")
+                for i, slew in enumerate(table_grid.slews):
+                    for j, load in enumerate(table_grid.loads):
+                        futures[pool.submit(_in_worker, sequential.capture_job, runs[load], slew, models,
+                                            folder)] = (corner.name, subject.name, "capture", i, j)
+                        for side in sequential.CLEAR_SIDES:
+                            key = (corner.name, subject.name, "clear", i, j, side)
+                            futures[pool.submit(_in_worker, sequential.clear_job, runs[load], slew, models,
+                                                side, folder)] = key
         for corner, subject, arcs, inputs, ports, table_grid in plans:
             folder = workdir / corner.name
             states = input_states(inputs)
@@ -175,14 +329,19 @@ def characterise(subjects, corners, workdir, jobs=None, log=print):
                             key = (corner.name, subject.name, arc.pin, state, i, j)
                             points[key] = point
                             futures[pool.submit(arc_job, point, models, folder)] = key
-        done, pending = wait(futures, return_when=FIRST_EXCEPTION)
-        failed = [future for future in done if future.exception() is not None]
-        if failed:
-            for future in pending:
-                future.cancel()
-            raise failed[0].exception()
-    results = {key: future.result() for future, key in futures.items()}
-    log(f"{len(futures)} runs in {time.monotonic() - started:.0f} s on {jobs} workers")
+        results = _collect(futures)
+        for corner in corners:
+            folder = workdir / corner.name
+            for subject, ports in registers:
+                table_grid, runs = register_runs(subject, ports, corner, scales[corner.name])
+                captures, clears = register_figures(results, corner, subject, table_grid)
+                for key, search in searches_of(table_grid, captures, clears):
+                    run = runs[table_grid.loads[0]]
+                    searches[pool.submit(_in_worker, sequential.constraint_job, run, search, models,
+                                         folder)] = (corner.name, subject.name, "constraint", *key)
+        results.update(_collect(searches))
+    log(f"{len(futures)} runs and {len(searches)} constraint searches in "
+        f"{time.monotonic() - started:.0f} s on {jobs} workers")
 
     library = {}
     for corner, subject, arcs, inputs, ports, table_grid in plans:
@@ -206,7 +365,33 @@ def characterise(subjects, corners, workdir, jobs=None, log=print):
                                      tables=arc_tables(arc, figures, size)))
             cell["pins"][arc.pin] = pin_capacitance(arc, figures)
         library.setdefault(corner.name, {})[subject.name] = cell
+    for corner in corners:
+        for subject, ports in registers:
+            table_grid, _ = register_runs(subject, ports, corner, scales[corner.name])
+            captures, clears = register_figures(results, corner, subject, table_grid)
+            mine = {key[2:]: value for key, value in results.items()
+                    if isinstance(key, tuple) and key[:2] == (corner.name, subject.name) and len(key) > 2}
+            figures = {"leakage": mine[("leakage",)], "capture": captures, "clear": clears,
+                       "constraints": {key[1:]: value for key, value in mine.items()
+                                       if key[0] == "constraint"}}
+            library.setdefault(corner.name, {})[subject.name] = flipflop_cell(subject, table_grid, figures)
     return library, scales
+
+
+def _in_worker(job, *args):
+    """Run a flip-flop job with the worker's own folder as its last argument."""
+    *rest, workdir = args
+    return job(*rest, _folder(workdir))
+
+
+def _collect(futures):
+    done, pending = wait(futures, return_when=FIRST_EXCEPTION)
+    failed = [future for future in done if future.exception() is not None]
+    if failed:
+        for future in pending:
+            future.cancel()
+        raise failed[0].exception()
+    return {key: future.result() for future, key in futures.items()}
 
 
 def full_state(inputs, side, pin, value):

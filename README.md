@@ -30,11 +30,12 @@ the path it looked in.
 |---|---|
 | `make` | builds every catalogue cell and the flip-flop: `build/gds/`, `build/views/`, `build/records/` |
 | `make check` | the test command: build, `signoff extract`, characterise, the routed block, pytest, print `signoff/pending`, `signoff run signoff/wilt.toml` |
-| `make characterise` | `build/lib/wilt_CORNER.lib` and `build/views/verilog/CELL.v`, with a `specify` block for the combinational cells |
+| `make characterise` | `build/lib/wilt_CORNER.lib` and `build/views/verilog/CELL.v` with its `specify` block |
 | `make views` | copies the built views and Liberty over `cells/`, for a commit |
 | `make block` | writes `build/block/block.v` with every row cell and places and routes it with OpenROAD into `build/block/routed.odb`, `.def` and `.gds` |
 | `make block-picture` | renders the routed block with KLayout to `build/block/routed.png` |
 | `make flipflop` | runs the flip-flop's function bench on its extracted netlist at 1.2 V and 0.35 V, into `doc/reports/flipflop_function.txt` |
+| `make flipflop-study` | the toggle limit and lowest working supply of wilt_dfrbp_1 and the kit's sg13g2_dfrbp_1 at tt, ss, sf and fs, into `doc/reports/` (not in CI) |
 | `make kit-comparison` | characterises sg13g2_inv_1 and sg13g2_nand2_1 beside ours at the typical corner, into `doc/reports/kit_comparison.txt` |
 | `make pictures` | renders each slice with `klayout -zz` to `build/pictures/CELL.png` |
 
@@ -68,7 +69,7 @@ another kit, and passes `PDK_ROOT` on from the environment.
 | `wilt/layout` | template, primitives, slice placement and routing, stage slices and their joining |
 | `wilt/views` | SPICE, LEF, Verilog and Liberty writers |
 | `wilt/characterise` | ngspice benches, tables and the kit comparison |
-| `wilt/flipflop.py`, `benches/` | the flip-flop's function bench and its deck, the drive ratio deck |
+| `wilt/flipflop.py`, `wilt/divider.py`, `benches/` | the flip-flop's function bench and its deck, its divide-by-two bench, the drive ratio deck |
 | `cells/` | committed views and Liberty, generated |
 | `flow/block` | the routed block's netlist generator, `block.v`, `route.tcl` and antenna check |
 | `signoff/` | `wilt.toml`, the locked `wilt.limits.toml`, `pending` |
