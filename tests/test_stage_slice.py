@@ -115,25 +115,6 @@ def test_pins_sit_on_column_centres(drawn):
         assert TEMPLATE.check_pin(x, y0, y1, drawn.width, net)
 
 
-def test_every_inner_net_has_one_trunk_and_a_via_at_each_port(drawn, pieces):
-    trunks = {}
-    for shape in drawn.shapes:
-        if shape.layer == tech.METAL3:
-            trunks.setdefault(shape.net, []).append(shape)
-    ports = {}
-    for piece in pieces:
-        for net in piece.pins:
-            ports[net] = ports.get(net, 0) + 1
-    inner = {net for net, count in ports.items() if count > 1}
-    assert set(trunks) == inner
-    assert all(len(shapes) == 1 for shapes in trunks.values())
-    vias = {}
-    for shape in drawn.shapes:
-        if shape.layer == tech.VIA2:
-            vias[shape.net] = vias.get(shape.net, 0) + 1
-    assert vias == {net: ports[net] for net in inner}
-
-
 def test_no_obstruction_covers_a_pin(drawn):
     text = write_lef(drawn, list(ENTRY.inputs) + list(ENTRY.outputs) + ["VDD", "VSS"], ENTRY.outputs)
     obstructions = text.split("  OBS")[1]

@@ -178,14 +178,14 @@ def searches_of(table_grid, captures, clears=None):
         for i in sequential.CONSTRAINT_SLEWS:
             for j in sequential.CONSTRAINT_SLEWS:
                 search = sequential.Search(sequential.KINDS[kind], slews[i], slews[j],
-                                           reference(captures, (i, 0), watched), (i, j))
+                                           reference(captures, (i, 0), watched))
                 found.append(((kind, i, j), search))
     sharp = sequential.PULSE_SLEW
     for kind, figures, watched in (("pulse_clock_high", captures, "q_rise_delay"),
                                    ("pulse_clock_low", captures, "q_rise_delay"),
                                    ("pulse_clear_low", clears, "q_clear_delay")):
         search = sequential.Search(sequential.KINDS[kind], slews[sharp], slews[sharp],
-                                   reference(figures, (sharp, 0), watched), (sharp, sharp))
+                                   reference(figures, (sharp, 0), watched))
         found.append(((kind, sharp, sharp), search))
     return found
 

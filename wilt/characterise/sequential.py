@@ -475,7 +475,6 @@ def describe_state(state):
 class Kind:
     name: str
     pin: str            # the constrained pin
-    edge: str           # its edge under test, "rise" or "fall"
     output: str         # Q edge that must come on time, or "low" where Q must stay low
 
     @property
@@ -484,15 +483,15 @@ class Kind:
 
 
 KINDS = {kind.name: kind for kind in (
-    Kind("setup_rise", DATA, "rise", "rise"),
-    Kind("setup_fall", DATA, "fall", "fall"),
-    Kind("hold_rise", DATA, "rise", "fall"),
-    Kind("hold_fall", DATA, "fall", "rise"),
-    Kind("recovery", CLEAR, "rise", "rise"),
-    Kind("removal", CLEAR, "rise", "low"),
-    Kind("pulse_clock_high", CLOCK, "fall", "rise"),
-    Kind("pulse_clock_low", CLOCK, "rise", "rise"),
-    Kind("pulse_clear_low", CLEAR, "rise", "fall"),
+    Kind("setup_rise", DATA, "rise"),
+    Kind("setup_fall", DATA, "fall"),
+    Kind("hold_rise", DATA, "fall"),
+    Kind("hold_fall", DATA, "rise"),
+    Kind("recovery", CLEAR, "rise"),
+    Kind("removal", CLEAR, "low"),
+    Kind("pulse_clock_high", CLOCK, "rise"),
+    Kind("pulse_clock_low", CLOCK, "rise"),
+    Kind("pulse_clear_low", CLEAR, "fall"),
 )}
 
 
@@ -502,7 +501,6 @@ class Search:
     clock_slew: float   # ns
     pin_slew: float     # ns, of the constrained pin
     reference: float    # clock-to-Q of the edge the kind watches, s
-    index: tuple = ()
 
     def name(self, run):
         return (f"{run.cell} {self.kind.name} at {run.corner.name}, clock slew {self.clock_slew:g} ns, "
