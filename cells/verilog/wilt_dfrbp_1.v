@@ -16,10 +16,10 @@ module wilt_dfrbp_1 (CLK, D, RESET_B, Q, Q_N);
   assign Q_N = ~state;
   specify
     // wilt_typ_1p20V_25C.lib at input slew 0.18 ns and load 0.015 pF
-    (posedge CLK => (Q +: D)) = (0.380, 0.432);
-    (posedge CLK => (Q_N -: D)) = (0.360, 0.330);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.194, 0.194);
-    (negedge RESET_B => (Q_N -: 1'b0)) = (0.354, 0.354);
+    (posedge CLK => (Q : D)) = (0.380, 0.432);
+    (posedge CLK => (Q_N : D)) = (0.360, 0.330);
+    (negedge RESET_B => (Q : 1'b0)) = (0.194, 0.194);
+    (negedge RESET_B => (Q_N : 1'b0)) = (0.354, 0.354);
     $setuphold(posedge CLK, posedge D, 0.090, -0.051);
     $setuphold(posedge CLK, negedge D, 0.061, 0.043);
     $recrem(posedge RESET_B, posedge CLK, 0.086, -0.063);

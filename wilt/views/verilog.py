@@ -62,12 +62,13 @@ def write_flipflop_verilog(name, clock, data, clear, outputs, timing=None):
     if timing:
         t = timing
         (q_rise, q_fall), (qn_rise, qn_fall) = t["clock"][q], t["clock"][q_n]
+        # Yosys refuses the -: polarity operator, so the paths carry none, as in the kit's models
         lines += ["  specify",
                   f"    // {t['library']} at input slew {t['slew']:g} ns and load {t['load']:g} pF",
-                  f"    (posedge {clock} => ({q} +: {data})) = ({q_rise:.3f}, {q_fall:.3f});",
-                  f"    (posedge {clock} => ({q_n} -: {data})) = ({qn_rise:.3f}, {qn_fall:.3f});",
-                  f"    (negedge {clear} => ({q} +: 1'b0)) = ({t['clear'][q]:.3f}, {t['clear'][q]:.3f});",
-                  f"    (negedge {clear} => ({q_n} -: 1'b0)) = ({t['clear'][q_n]:.3f}, {t['clear'][q_n]:.3f});"]
+                  f"    (posedge {clock} => ({q} : {data})) = ({q_rise:.3f}, {q_fall:.3f});",
+                  f"    (posedge {clock} => ({q_n} : {data})) = ({qn_rise:.3f}, {qn_fall:.3f});",
+                  f"    (negedge {clear} => ({q} : 1'b0)) = ({t['clear'][q]:.3f}, {t['clear'][q]:.3f});",
+                  f"    (negedge {clear} => ({q_n} : 1'b0)) = ({t['clear'][q_n]:.3f}, {t['clear'][q_n]:.3f});"]
         for edge, setup, hold in (("posedge", t["setup"][0], t["hold"][0]),
                                   ("negedge", t["setup"][1], t["hold"][1])):
             lines.append(f"    $setuphold(posedge {clock}, {edge} {data}, {setup:.3f}, {hold:.3f});")
