@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all library views extract characterise kit-comparison flipflop flipflop-study netlist block route block-picture test check-logic pictures signoff check clean
+.PHONY: all library views extract characterise liberty-change kit-comparison flipflop flipflop-study netlist block route block-picture test check-logic pictures signoff check clean
 
 all: library
 
@@ -37,6 +37,24 @@ extract: library
 # Liberty of every locked corner, then the Verilog with its specify delays
 characterise: extract
 	$(PYTHON) -m wilt.characterise
+
+# every value of the built libraries against those of cells/lib at LIBERTY_COMMIT
+LIBERTY_COMMIT ?= HEAD
+liberty-change: | $(VENV)
+	@commit=$$(git rev-parse --short --verify $(LIBERTY_COMMIT)^{commit}) || exit 1; \
+	names=$$(git ls-tree --name-only $$commit cells/lib/ | grep '\.lib$$' | xargs -r -n1 basename); \
+	built=$$(ls build/lib 2>/dev/null | grep '\.lib$$'); \
+	test -n "$$names" || { echo "no Liberty in cells/lib at $$commit"; exit 1; }; \
+	test "$$(echo $$names | tr ' ' '\n' | sort)" = "$$(echo $$built | tr ' ' '\n' | sort)" \
+	  || { echo "build/lib holds '$$(echo $$built)', cells/lib at $$commit holds '$$(echo $$names)'"; exit 1; }; \
+	rm -rf build/committed/$$commit && mkdir -p build/committed/$$commit; pairs=; \
+	for name in $$names; do \
+	  git show $$commit:cells/lib/$$name > build/committed/$$commit/$$name || exit 1; \
+	  pairs="$$pairs --pair build/committed/$$commit/$$name build/lib/$$name"; \
+	done; \
+	echo $(PYTHON) -m wilt.characterise.change $$pairs; \
+	$(PYTHON) -m wilt.characterise.change $$pairs --reasons doc/reports/liberty_change_reasons.toml \
+	  --report doc/reports/liberty_change.txt
 
 # the flip-flop's function bench on its extracted netlist
 flipflop: extract
