@@ -1,10 +1,12 @@
 import pytest
 
 from wilt import catalogue
-from wilt.build import build_cell, compile_entry
+from wilt.build import build_cell, build_stage_cell, compile_entry
 from wilt.checks import read_lef
+from wilt.logic.stages import compile_stages
 
-CELLS = [cell.name for cell in catalogue.CELLS]
+FLIPFLOP = catalogue.DFRBP
+CELLS = [cell.name for cell in catalogue.CELLS] + [FLIPFLOP.name]
 # drawn gate length, Gat_a
 GATE = 0.13
 
@@ -12,8 +14,9 @@ GATE = 0.13
 @pytest.fixture(scope="module")
 def out(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    for name in CELLS:
-        build_cell(catalogue.entry(name), out)
+    for entry in catalogue.CELLS:
+        build_cell(entry, out)
+    build_stage_cell(FLIPFLOP, out)
     return out
 
 
@@ -48,12 +51,37 @@ def test_inv_diffusion_area(out):
     assert antenna(lef(out, "wilt_inv_1"))["Y", "ANTENNADIFFAREA"] == pytest.approx(0.34 * 0.74 + 0.38 * 0.685)
 
 
+def test_flipflop_gate_areas(out):
+    devices = compile_stages(FLIPFLOP.name, FLIPFLOP.inputs, FLIPFLOP.outputs, FLIPFLOP.stages, FLIPFLOP.r,
+                             FLIPFLOP.drive, catalogue.WN).devices
+    values = antenna(lef(out, FLIPFLOP.name))
+    # CLK enters at one nMOS finger of 0.74 um and two pMOS fingers of 0.685 um
+    assert values["CLK", "ANTENNAGATEAREA"] == pytest.approx((0.74 + 2 * 0.685) * GATE, abs=5e-5)
+    for pin in FLIPFLOP.inputs:
+        area = sum(d.fingers * d.finger_width * GATE for d in devices if d.gate == pin)
+        assert values[pin, "ANTENNAGATEAREA"] == pytest.approx(area, abs=5e-5), pin
+
+
+@pytest.mark.parametrize("pin", FLIPFLOP.outputs)
+def test_flipflop_diffusion_area(out, pin):
+    # nMOS 0.34 um from gate to Activ edge at 0.74 um, pMOS 0.34 um at each outer end of two 0.685 um fingers
+    assert antenna(lef(out, FLIPFLOP.name))[pin, "ANTENNADIFFAREA"] == \
+        pytest.approx(0.34 * 0.74 + 2 * 0.34 * 0.685)
+
+
 # EVERY CELL
+def ports(cell):
+    if cell == FLIPFLOP.name:
+        return FLIPFLOP.inputs, FLIPFLOP.outputs
+    return compile_entry(catalogue.entry(cell)).inputs, ("Y",)
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_every_pin_has_area(out, cell):
     values = antenna(lef(out, cell))
-    inputs = compile_entry(catalogue.entry(cell)).inputs
-    assert set(values) == {(pin, "ANTENNAGATEAREA") for pin in inputs} | {("Y", "ANTENNADIFFAREA")}
+    inputs, outputs = ports(cell)
+    assert set(values) == ({(pin, "ANTENNAGATEAREA") for pin in inputs}
+                           | {(pin, "ANTENNADIFFAREA") for pin in outputs})
     assert all(area > 0 for area in values.values())
 
 

@@ -1,9 +1,13 @@
+import itertools
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from wilt import catalogue
 from wilt.logic import ExpressionError, Leaf, Parallel, Series, compile_cell, dual, read_expression_file
+from wilt.logic.expression import evaluate, parse
+from wilt.logic.switch import function_of
 
 CASES = Path(__file__).parent / "cases"
 EXPRESSIONS = tomllib.loads((CASES / "sizing.toml").read_text())["case"]
@@ -98,3 +102,19 @@ def test_duality(case):
     cell = compile_cell(case["expression"], r=case["r"])
     assert dual(cell.pdn) == cell.pun
     assert dual(cell.pun) == cell.pdn
+
+
+# TRUTH TABLES
+# The switch-level check reads each expression with Python's own parser
+CATALOGUE = sorted({entry.expression for entry in catalogue.CELLS}
+                   | {stage.expression for entry in catalogue.STAGE_CELLS for stage in entry.stages
+                      if stage.expression})
+
+
+@pytest.mark.parametrize("expression", CATALOGUE)
+def test_evaluate_matches_the_switch_level_function(expression):
+    pins, reference = function_of(expression)
+    term = parse(expression)
+    for levels in itertools.product((False, True), repeat=len(pins)):
+        values = dict(zip(pins, levels))
+        assert evaluate(term, values) == reference(values), values

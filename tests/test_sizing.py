@@ -34,6 +34,15 @@ def test_strapped():
     assert compile_cell("!(A1 & A2 | B1)", r=1.87).strapped == ["n1", "p1"]
 
 
+# REFUSED SIZES
+@pytest.mark.parametrize("value", [0.0, -2.0])
+@pytest.mark.parametrize("name", ["r", "drive", "wn"])
+def test_size_that_is_not_positive_is_refused(name, value):
+    sizes = {"r": 2.0, "drive": 1.0, "wn": 0.74} | {name: value}
+    with pytest.raises(ValueError, match="r, drive and wn must be positive"):
+        compile_cell("!A", **sizes)
+
+
 # FINGER LIMIT
 def test_narrowest_finger():
     cell = compile_cell("!A", r=2.0, wn=0.15)

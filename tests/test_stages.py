@@ -10,10 +10,13 @@ from wilt.views.spice import write_stage_spice
 ENTRY = catalogue.DFRBP
 
 
-def schematic():
-    cell = compile_stages(ENTRY.name, ENTRY.inputs, ENTRY.outputs, ENTRY.stages, ENTRY.r, ENTRY.drive,
+def compiled():
+    return compile_stages(ENTRY.name, ENTRY.inputs, ENTRY.outputs, ENTRY.stages, ENTRY.r, ENTRY.drive,
                           catalogue.WN)
-    return write_stage_spice(cell)
+
+
+def schematic():
+    return write_stage_spice(compiled())
 
 
 def devices(text):
@@ -48,6 +51,21 @@ def test_clock_loads_one_gate_pair():
 def test_d_enters_at_a_gate():
     for _, drain, gate, source in devices(schematic()):
         assert "D" not in (drain, source)
+
+
+# CLOCK PHASES
+
+CLOCKED = [stage.name for stage in ENTRY.stages if stage.kind != "static"]
+
+
+@pytest.mark.parametrize("name", CLOCKED)
+def test_clock_devices_take_opposite_phases(name):
+    phases = {"clk_n", "clk_p"}
+    devices = compiled().groups[name]
+    nmos = [device.gate for device in devices if device.kind == "nmos" and device.gate in phases]
+    pmos = [device.gate for device in devices if device.kind == "pmos" and device.gate in phases]
+    assert len(nmos) == len(pmos) == 1
+    assert {*nmos, *pmos} == phases
 
 
 # REFUSALS

@@ -38,6 +38,14 @@ def kit_subjects(build):
     return subjects
 
 
+def chosen(cells, names, corner):
+    """The named cells of one corner's characterised library, in order."""
+    missing = [name for name in names if name not in cells]
+    if missing:
+        raise CharacteriseError(f"{' '.join(missing)} not characterised at {corner.name}")
+    return {name: cells[name] for name in names}
+
+
 def figures(cell):
     """The comparison's figures of one characterised cell, in ps, fF, pW and fJ."""
     i, j = POINT
@@ -140,15 +148,15 @@ def main(argv=None):
         else:
             subjects = subjects_of([ours for ours, _ in PAIRS], args.build) + kit_subjects(args.build)
         library, _ = characterise(subjects, [corner], args.build / "compare", args.jobs)
+        order = FLIPFLOPS if args.flipflop else [name for pair in PAIRS for name in pair]
+        cells = chosen(library[corner.name], order, corner)
     except (CharacteriseError, tech.KitError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    cells = library[corner.name]
     if args.flipflop:
-        text = flipflop_report(corner, {name: cells[name] for name in FLIPFLOPS})
+        text = flipflop_report(corner, cells)
     else:
-        order = [name for pair in PAIRS for name in pair]
-        text = report(corner, {name: figures(cells[name]) for name in order}, cells[order[0]]["grid"])
+        text = report(corner, {name: figures(cell) for name, cell in cells.items()}, cells[order[0]]["grid"])
     args.report.parent.mkdir(parents=True, exist_ok=True)
     args.report.write_text(text)
     print(text, end="")

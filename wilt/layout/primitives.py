@@ -80,13 +80,6 @@ def contact_row(x0, x1, y, net=""):
     return [contact(start + i * (size + space), y, net) for i in range(count)]
 
 
-def gate_contact(x, y, net=""):
-    """Cont on a GatPoly pad with the kit's poly enclosure."""
-    half = rule("Cnt_a") / 2 + rule("Cnt_d")
-    return [contact(x, y, net),
-            box(tech.GATPOLY, x - half, y - half, x + half, y + half, net)]
-
-
 # VIAS
 def via1(x, y, net=""):
     half = rule("V1_a") / 2
