@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all library views extract characterise liberty-change kit-comparison flipflop flipflop-study netlist block route block-picture test check-logic pictures signoff check clean
+.PHONY: all library views extract characterise search-floor liberty-change kit-comparison flipflop flipflop-study netlist block route block-picture test check-logic pictures signoff check clean
 
 all: library
 
@@ -37,6 +37,16 @@ extract: library
 # Liberty of every locked corner, then the Verilog with its specify delays
 characterise: extract
 	$(PYTHON) -m wilt.characterise
+
+# the flip-flop's searches at a 5 ps floor against the library's 25 ps; not in CI
+FLOOR = build/floor
+search-floor: extract
+	$(PYTHON) -m wilt.characterise wilt_dfrbp_1 --out $(FLOOR)/library
+	$(PYTHON) -m wilt.characterise wilt_dfrbp_1 --out $(FLOOR)/reference --search-step 5
+	pairs=; for lib in $(FLOOR)/library/lib/*.lib; do \
+	  pairs="$$pairs --pair $(FLOOR)/reference/lib/$$(basename $$lib) $$lib"; done; \
+	$(PYTHON) -m wilt.characterise.change $$pairs \
+	  --reasons doc/reports/search_floor_reasons.toml --report doc/reports/search_floor.txt
 
 # every value of the built libraries against those of cells/lib at LIBERTY_COMMIT
 LIBERTY_COMMIT ?= HEAD

@@ -23,13 +23,31 @@ sit on ideal sources at a rail, and the load is a capacitor to ground.
 - A window lasts two ramps plus five time constants of a 6 kOhm driver on
   the load and 5 fF. The output must end within 1 % of its rail, or the run
   is an error.
-- Each window has at most 400 time steps. A throwaway comparison on five
-  points of wilt_oaoi211_1 at typ_1p20V_25C against 0.2 ps steps kept
-  delays and slews within 0.3 % or 0.1 ps, and input capacitance within
-  2 %. The pytest ``test_step_is_fine_enough`` holds one point to 0.5 %.
-- Every run has its own deck and one thread. The runs go through a process
+- The step of a gate's run is a 400th of its window. A throwaway
+  comparison on five points of wilt_oaoi211_1 at typ_1p20V_25C against
+  0.2 ps steps kept delays and slews within 0.3 % or 0.1 ps, and input
+  capacitance within 2 %. The pytest ``test_step_is_fine_enough`` holds
+  one point to 0.5 %.
+- Every output edge must hold at least three timepoints between its 20 %
+  and 80 % crossings. Where the step is coarser, the run is repeated with
+  breakpoints across the edge, a ninth of the slew that the first run
+  measured apart, from one slew before the edge to one after. The
+  breakpoints are the corners of a PWL source on a node of its own, which
+  ngspice must step on. A coarse run overestimates a slew up to threefold,
+  which the ninth allows for, and a third run follows if the edges still
+  fall short.
+- A table (one arc at one side state over the 25 points) runs in one
+  ngspice process in pipe mode, which reads the kit's models once. Each run
+  sets every PWL source and load capacitor of its deck with ``alter``, runs
+  its control commands and destroys its vectors, so no run reads another's
+  settings. ``tests/test_ngspice.py`` holds two points run in one process
+  to the same points run alone, within one part in a million.
+- Each ngspice process has one thread. The tables go through a process
   pool with one worker for each core the process may use, and each worker
-  keeps its own folder under ``build/characterise/CORNER/``.
+  keeps its own folder under ``build/characterise/CORNER/``. The
+  flip-flop's rows at the constraint slews go first, since its searches
+  start from their delays, then the searches as those rows come in, then
+  the rest.
 
 Tables
 ------
@@ -59,11 +77,27 @@ and corner one leakage run and 25 runs for each side state of each arc. The
 four combinational cells have 18 side states over their arcs, so two corners
 need 910 runs, against the plan's budget of about 1,500. A pytest holds the
 count to that budget. The flip-flop adds, for each corner, its leakage run,
-25 capture runs, 100 clear runs and 57 searches of six runs each, 468 runs
-a corner, and a pytest holds that count too. They took 61
-CPU-minutes on six workers, against the plan's 8 CPU-minutes for the
-searches, so the characterise step runs well past its 10 minutes in CI
-(``signoff/pending``).
+25 capture runs, 100 clear runs and 57 searches of nine runs each, 639 runs
+a corner, and a pytest holds that count too. A run repeated for its output
+edges, an end of a search's range and a search in the full range count
+again when they are done.
+
+The characteriser prints a line as each cell finishes at a corner, with the
+runs done against those planned, the CPU seconds of its runs and the time
+since the runs started. For the committed libraries, ``python -m
+wilt.characterise`` on two cores (``taskset -c 0,1``) gave these lines in
+610 s. The flip-flop's extra runs are output edges repeated with
+breakpoints, and no search left its narrow range.
+
+==============  ===============  ===============  ===============  ===============
+Cell            Runs, typical    CPU-s, typical   Runs, slow       CPU-s, slow
+==============  ===============  ===============  ===============  ===============
+wilt_inv_1      26 of 26         3                26 of 26         3
+wilt_nand2_1    51 of 51         10               51 of 51         10
+wilt_aoi21_1    126 of 126       37               126 of 126       42
+wilt_oaoi211_1  251 of 251       110              251 of 251       132
+wilt_dfrbp_1    665 of 639       443              664 of 639       428
+==============  ===============  ===============  ===============  ===============
 
 A run that fails to converge, loses a measurement or misses a limit stops
 the whole library with an error that names the cell, the arc, the side
@@ -98,11 +132,24 @@ Internal energy        each capture's energy split evenly between Q and Q_N, lik
   ends within 1 % of its rail. For removal Q must stay under 10 % of the
   swing, and for the RESET_B pulse it must fall in 1.1 times the clear
   delay. Every margin is measured between 50 % crossings.
-- The search scans 8 margins in one transient, from minus to plus half the
-  two ramps and 0.5 ns times the corner's scale, scans 8 more across the
-  last failure and the first pass after it, and then bisects four times.
-  The table takes the passing end, so it never claims less margin than the
-  netlist needs.
+- The search halves a range of margins nine times, one cycle a run, and
+  takes the passing end, so it never claims less margin than the netlist
+  needs. The range runs from minus to plus a quarter of the two ramps and
+  0.25 ns times the corner's scale. An end of the range that no run has
+  tried is tried last. If the least margin passes or the greatest fails,
+  the search starts again over twice the range with ten halvings, and if
+  that misses too it stops with an error. The last step is a 1,024th of
+  the full range, 1.0 ps at two 0.02 ns edges at typ_1p20V_25C and 6.3 ps
+  at two 1.62 ns edges.
+- A flip-flop's constraint searches, and its capture and clear runs at one
+  slew and every load, each run in one ngspice process as the tables do.
+- Each cycle first forces the state its kind starts from, with quiet edges.
+  A stored 0 comes from RESET_B and a stored 1 from a capture, and CLK, D
+  and RESET_B go to their starting levels. Then come the test edges, and
+  the cycle ends when Q has had 1.1 times the reference delay and the
+  settling time. In a throwaway run of the 57 searches at typ_1p20V_25C,
+  a cycle of four equal halves, each with room for the whole range, took
+  1.8 times the CPU and gave values within one last step of these.
 - The leakage of a transient's tail is wrong here. The nets between series
   devices of the hold gates settle through leakage alone, in microseconds,
   so an average 1 ns after an edge read 50 to 130 nW against about 1 nW
@@ -111,12 +158,49 @@ Internal energy        each capture's energy split evenly between Q and Q_N, lik
   for 20 us times the corner's scale instead. On wilt_dfrbp_1 at
   typ_1p20V_25C the walk and the operating point agreed within 5 % in all
   12 states.
-- The time step is 5 ps times the corner's scale, as in the plan, but never
-  finer than a fiftieth of the sharpest edge under test, and the scans take
-  steps twice as long. With 5 ps steps throughout, the slowest points cost
-  up to 260 s a search. A larger step tied to the slowest edge moved a
-  setup at a 0.02 ns clock and a 1.62 ns D by 9 %, so the step follows the
-  sharpest edge.
+- The step of a capture or clear run is 5 ps times the corner's scale, or
+  a fiftieth of the ramp under test where that is longer, with the output
+  edges held to three timepoints as in the gates' runs. A step that
+  followed the input ramp alone gave Q a rise_transition of 64.5 ps at a
+  1.62 ns clock and 1 fF, where a 0.5 ps step gives 25.4 ps (design review
+  24). ``test_delays_and_slews_hold_against_a_half_picosecond_step`` holds
+  the rising_edge and clear figures at 0.02 and 1.62 ns and 1 fF within
+  2 ps of the same decks run with a 0.5 ps step throughout.
+- The step of a search is 25 ps times the corner's scale, or a fiftieth of
+  the sharpest edge under test where that is longer. ``make search-floor``
+  characterises the flip-flop with this floor and with 5 ps and compares
+  the two in ``doc/reports/search_floor.txt``. With the 5 ps floor the
+  flip-flop took 1,013 CPU-s at typ_1p20V_25C against 518 (two cores each,
+  while other runs shared the machine). Of its 114 constraints and pulse
+  widths, 108 stayed within one last step of the earlier search or 2 ps,
+  and the other six moved by two to three of their own last steps, at most
+  7.3 ps.
+
+Changes against the earlier libraries
+-------------------------------------
+
+``make liberty-change`` compares every value of the built libraries with
+those committed at a given commit and writes
+``doc/reports/liberty_change.txt``. Delays and slews must agree within 1 %
+or 0.5 ps, constraints and pulse widths within one last step of the
+earlier search or 2 ps, and capacitance, leakage and energy within 1 %.
+Each value outside its tolerance needs a reason in
+``doc/reports/liberty_change_reasons.toml``, and a reason that matches no
+such value is an error too. Against the libraries before the present
+benches, every gate value stayed within tolerance. The flip-flop's changes
+are these.
+
+- Slews at the two slowest clock and RESET_B edges and the lower loads fell
+  by up to 52 ps, where the old step followed the input ramp.
+- The clear delays at the slowest RESET_B edge and 1 fF rose by 1.0 and
+  1.5 % at typ_1p20V_25C, for the same step.
+- RESET_B's energy at the slowest edge moved by up to 52 %, because it goes
+  with Q's slowest CLK and D state, and there the four states lie within
+  3 ps of each other while their energies differ by up to 1.7 times.
+- CLK's energy at the slowest clock moved by up to 2.4 % with the finer
+  steps across the output edges.
+- Constraints and pulse widths moved by up to 13.3 ps with the searches'
+  floor and new cycle.
 
 What signoff judges and what we test
 ------------------------------------

@@ -4,8 +4,11 @@ Design review
 We keep one row for each failing case found against the plan. The first
 thirteen come from the review of the first plan, rows 14 and 15 from a
 second reading of it, rows 16 to 19 from a third reading of the parts
-that the flip-flop, divider and block work change, and row 20 from our own
-attempts at the flip-flop's slice. A row whose test belongs to a part not built yet names
+that the flip-flop, divider and block work change, row 20 from our own
+attempts at the flip-flop's slice, rows 21 and 22 from measurements of the
+built library against the kit and in the open flow, and rows 23 to 27 from
+a fourth reading of the parts that the characterisation speed-up and the
+test structures change. A row whose test belongs to a part not built yet names
 its row in ``signoff/pending``.
 
 .. list-table::
@@ -199,3 +202,82 @@ its row in ``signoff/pending``.
        OBS for the block router.
      - signoff ``drc``, ``lvs``, ``lef`` and ``routed`` on wilt_dfrbp_1;
        ``tests/test_stage_slice.py``
+   * - 21
+     - Toggle limit. ``make flipflop-study`` measures it with a clock edge of
+       2 % of the period and no load on Q. With the edge of an inverter
+       driving four inverters and Q driving four inverter inputs,
+       wilt_dfrbp_1 needs 26 % more at 1.2 V, so a ring sized from the
+       study's table has less margin than the rule asks.
+     - wrong result
+     - The toggle limit for the ring rule is measured with the clock edge of
+       the ring's tap node and Q loaded by the next divider stage's CLK pin
+       and wire.
+     - the toggle table and the divider rows of the first ring
+       (``plan:structure:ring_central``, ``plan:structure:divider``)
+   * - 22
+     - Yosys's default ``abc -liberty`` stops with a segmentation fault in
+       ``&nf`` on a design mapped onto the wilt Liberty alone, which holds
+       no buffer.
+     - blocks the library's use in the standard flow
+     - wilt_buf_1 and wilt_buf_4 after the brief's cells, as two-stage
+       stage lists.
+     - synthesis of a small design onto the wilt Liberty with Yosys's
+       default script, once the buffers exist (``plan:cell:wilt_buf_1``,
+       ``plan:cell:wilt_buf_4``)
+   * - 23
+     - Ring levels. In ring_central at sf and 0.212 V the AOI21 and
+       compound-gate nodes bottom at 24 to 27 % of VDD while the ring
+       oscillates and the divider divides exactly, so a row asking every
+       ring node for 10 % of both rails fails a working ring.
+     - blocks sign-off
+     - Ring nodes must cross below 30 % and above 70 % of VDD in every
+       period, and the divider outputs must come within 10 % of both rails.
+     - the ring rows at sf and the die's lowest supply
+       (``plan:structure:ring_central``)
+   * - 24
+     - Flip-flop slew. The committed Q rise_transition at typ_1p20V_25C was
+       64.5 ps at a 1.62 ns clock and 1 fF, against 25 ps at every sharper
+       clock, because the step of the delay decks followed the input ramp
+       and not the output edge. Signoff's ``arcs`` samples other points.
+     - wrong result
+     - In the delay and slew tables every output edge holds at least three
+       timepoints between its 20 % and 80 % crossings; where the step is
+       coarser the run is repeated with breakpoints across the edge. The
+       coarse floor of the searches stays out of the delay decks. Both
+       corners are characterised again.
+     - ``tests/test_sequential.py::test_delays_and_slews_hold_against_a_half_picosecond_step``
+       (rising_edge and clear at 0.02 and 1.62 ns and 1 fF, within 2 ps of
+       a 0.5 ps step); the comparison of the libraries in
+       ``doc/reports/liberty_change.txt``
+   * - 25
+     - Structures budget. A CI point of ring_central costs about 11 ring
+       periods of 2.7 to 3.6 s of CPU, and the chain about 127 s. Six rings
+       and the chain at eight supplies and four corners need about 82
+       minutes on 2 cores against the structures' 15.
+     - budget
+     - In CI the rows run at 1.2 V and the die's lowest supply at four
+       corners; the study supplies are a make target with a committed
+       report.
+     - CI step times against the budget table (``plan:structure:config``,
+       ``plan:structure:chain``, ``plan:structure:ring_central``)
+   * - 26
+     - Characterisation budget. The characterise step took 1,787 s on 2
+       cores, 78 % of it in the flip-flop's searches, against 12 minutes.
+     - budget
+     - One ngspice process for each table, flip-flop row and search reads
+       the models once. The searches take a 25 ps floor and halve a range
+       half as wide nine times, one short cycle a run, each cycle starting
+       from its kind's state. The input pins' windows run at one point
+       only.
+     - the characterise step's time in ``.ci/run`` on a clean clone on 2
+       cores; ``make search-floor`` for the floor; the run count pytest
+   * - 27
+     - Divider reset. A divider stage after the second with RESET_B tied to
+       VSS passes LVS, the netlist test of D and clock, and rows that watch
+       the first two stages, while every output the die brings out is dead.
+     - wrong result on silicon
+     - The netlist test also checks every stage's RESET_B and supplies, and
+       a row requires every divider output to rise on the first ring edge
+       after RESET_B is released.
+     - that row with a planted patch tying one later stage's RESET_B to VSS
+       (``plan:structure:divider``, ``plan:fault:divider-reset``)

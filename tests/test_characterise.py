@@ -5,18 +5,22 @@ from pathlib import Path
 
 import pytest
 
-from liberty_tables import arc, table
+from liberty_tables import arc, attribute, group, groups, table
 from wilt import tech
 from wilt.catalogue import CELLS, STAGE_CELLS
 from wilt.characterise import CharacteriseError
-from wilt.characterise.__main__ import main
+from wilt.characterise.__main__ import flipflop_timing, main
 from wilt.characterise.arcs import Arc, arcs_of
-from wilt.characterise.bench import (ARC_VALUES, Point, arc_deck, arc_figures, check_ports,
-                                     models_path, read_ports)
-from wilt.characterise.corners import (LIMITS, LOADS_PF, SLEWS_NS, Corner, grid, read_corners,
+from wilt.characterise.bench import (ARC_VALUES, EDGE_STEPS, MARK_REACH, MARK_SHARE, Point, arc_deck,
+                                     arc_figures, check_ports, coarse_edges, edge_marks, models_path,
+                                     read_ports, sampled_run)
+from wilt.characterise.compare import (FLIPFLOPS, chosen, figures, flipflop_figures, flipflop_report,
+                                       report)
+from wilt.characterise.corners import (LIMITS, LOADS_PF, SLEWS_NS, Corner, Grid, grid, read_corners,
                                        round_scale)
-from wilt.characterise.library import Register, Subject, arc_tables, run_count, worst
+from wilt.characterise.library import Register, Subject, store, arc_tables, run_count, worst
 from wilt.ngspice import parse_values, run_deck
+from wilt.views.liberty import write_liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -277,6 +281,34 @@ def test_cli_refuses_garbled_record(build, capsys):
     assert "wilt_inv_1.json" in capsys.readouterr().err
 
 
+def test_each_finished_cell_and_corner_prints_its_runs_time_and_elapsed(build, capsys):
+    (build / "extracted").mkdir()
+    shutil.copyfile(EXTRACTED / "wilt_inv_1.spice", build / "extracted" / "wilt_inv_1.spice")
+    assert main(["wilt_inv_1", "--build", str(build), "--jobs", "2"]) == 0
+    lines = re.findall(r"^wilt_inv_1 at (\S+): (\d+) runs of (\d+) planned, (\d+) CPU-s, (\d+) s elapsed$",
+                       capsys.readouterr().out, flags=re.MULTILINE)
+    assert sorted(corner for corner, *_ in lines) == sorted(corner.name for corner in read_corners(LIMITS))
+    for _, done, planned, cpu, elapsed in lines:
+        assert int(done) == int(planned) == 1 + 25
+        assert 1 <= int(cpu) <= 2 * int(elapsed) + 1, "CPU time of two workers"
+
+
+def test_results_are_stored_under_the_keys_the_tables_read():
+    results = {}
+    store(results, ("typ", "ff", "row", 3), {("capture", 1): "c", ("clear", 1, (0, 1)): "k"})
+    store(results, ("typ", "nand", "A", (("B", True),)), {(2, 4): "p"})
+    store(results, ("typ", "nand"), "leakage")
+    store(results, ("typ", "ff", "constraint", "setup_rise", 0, 2), 1e-10)
+    assert results == {("typ", "ff", "capture", 3, 1): "c", ("typ", "ff", "clear", 3, 1, (0, 1)): "k",
+                       ("typ", "nand", "A", (("B", True),), 2, 4): "p", ("typ", "nand"): "leakage",
+                       ("typ", "ff", "constraint", "setup_rise", 0, 2): 1e-10}
+
+
+def test_a_search_step_that_is_not_positive_is_refused(build, capsys):
+    assert main(["wilt_inv_1", "--build", str(build), "--search-step", "0"]) == 1
+    assert "search step 0 ps is not positive" in capsys.readouterr().err
+
+
 def test_failed_measurement_names_its_point_and_leaves_no_library(build, capsys):
     (build / "extracted").mkdir()
     shutil.copyfile(CASES / "wilt_inv_1_no_pull_down.spice", build / "extracted" / "wilt_inv_1.spice")
@@ -307,6 +339,75 @@ def test_step_is_fine_enough(tmp_path):
     reference = parse_values(run_deck(fine, tmp_path / "fine"), names)
     for name in names:
         assert coarse[name] == pytest.approx(reference[name], rel=0.005), name
+
+
+# OUTPUT EDGES
+# Every output edge holds EDGE_STEPS timepoints between its 20 % and 80 % crossings.
+
+SLEW = 30e-12
+EDGES = {"slew_up": (1e-9, 1e-9 + SLEW)}
+
+
+@pytest.mark.parametrize("share, coarse", [(1.0 + 1e-6, ["slew_up"]), (1.0 - 1e-6, [])])
+def test_a_step_just_past_a_share_of_the_edge_is_too_coarse(share, coarse):
+    assert coarse_edges(EDGES, share * SLEW / EDGE_STEPS) == coarse
+
+
+@pytest.mark.parametrize("edges", [EDGES, {"slew_up": (1e-9 + SLEW, 1e-9)}], ids=["rising", "reversed"])
+def test_marks_across_an_edge_sample_it(edges):
+    marks = edge_marks(edges)
+    assert coarse_edges(edges, 10 * SLEW, marks) == []
+    assert marks[0] <= 1e-9 - MARK_REACH * SLEW + 1e-18 and marks[-1] >= 1e-9 + (1 + MARK_REACH) * SLEW - 1e-18
+    assert max(b - a for a, b in zip(marks, marks[1:])) == pytest.approx(SLEW * MARK_SHARE)
+
+
+def test_marks_that_stop_short_of_the_edge_do_not_count():
+    marks = edge_marks({"slew_up": (1e-9 - 2 * SLEW, 1e-9 - SLEW)})
+    assert coarse_edges(EDGES, 10 * SLEW, marks) == ["slew_up"]
+
+
+def test_the_slower_of_two_edges_needs_no_marks_in_either_order():
+    slow = {"slow": (2e-9, 2e-9 + 10 * SLEW)}
+    for edges in ({**EDGES, **slow}, {**slow, **EDGES}):
+        assert coarse_edges(edges, 2 * SLEW / EDGE_STEPS) == ["slew_up"]
+
+
+def test_an_edge_without_slew_is_refused():
+    with pytest.raises(CharacteriseError, match="has no slew"):
+        edge_marks({"slew_up": (1e-9, 1e-9)})
+
+
+def edge_output(slew):
+    return f"slew_up = {slew!r} targ= {1e-9 + slew!r} trig= 1e-09\n"
+
+
+def test_a_run_with_coarse_edges_is_repeated_with_marks():
+    decks = []
+
+    def simulate(marks):
+        decks.append(marks)
+        return edge_output(SLEW)
+    assert sampled_run(simulate, lambda marks: marks, ["slew_up"], SLEW, "case") == edge_output(SLEW)
+    assert decks[0] == () and len(decks) == 2 and coarse_edges(EDGES, SLEW, decks[1]) == []
+
+
+def test_a_run_fine_enough_is_not_repeated():
+    decks = []
+    sampled_run(lambda marks: decks.append(marks) or edge_output(SLEW), lambda marks: marks, ["slew_up"],
+                0.99 * SLEW / EDGE_STEPS, "case")
+    assert decks == [()]
+
+
+def test_an_edge_that_keeps_moving_is_an_error():
+    # each run shows an edge where the marks of the run before were not
+    slews = iter([SLEW, SLEW / 4, SLEW / 16, SLEW / 64])
+    with pytest.raises(CharacteriseError, match=f"case: slew_up still under {EDGE_STEPS} steps after"):
+        sampled_run(lambda deck: edge_output(next(slews)), lambda marks: marks, ["slew_up"], SLEW, "case")
+
+
+def test_a_run_without_its_edge_is_refused():
+    with pytest.raises(CharacteriseError, match="case: ngspice printed 0 trig and targ times"):
+        sampled_run(lambda deck: "", lambda marks: marks, ["slew_up"], SLEW, "case")
 
 
 # ARCS
@@ -345,8 +446,8 @@ def test_run_count_is_the_hand_count():
     # side states: inv 1, nand2 2, aoi21 1+1+3, oaoi211 5+3+1+1
     assert catalogue_runs() == 2 * (1 + 4 + 25 * 18)
     # the flip-flop: leakage, 25 capture decks and 25 clear decks in each of 4 side states,
-    # then 6 tables of 9 searches and 3 pulse widths, each two scans and four bisection steps
-    assert catalogue_runs(sequential=True) == 2 * (1 + 1 + 5 * 25 + (6 * 9 + 3) * 6)
+    # then 6 tables of 9 searches and 3 pulse widths, each nine halvings in nine decks
+    assert catalogue_runs(sequential=True) == 2 * (1 + 1 + 5 * 25 + (6 * 9 + 3) * 9)
 
 
 # SPECIFY DELAYS
@@ -378,3 +479,122 @@ def test_specify_delays_are_the_liberty_entries(verilog):
             value = rows[position(slews, float(slew))][position(loads, float(load))]
             # the Verilog prints whole ps
             assert abs(value - float(printed)) <= 0.0005 + 1e-9, (pin, edge, value, printed)
+
+
+# HAND-MADE CELL RECORDS
+# Entry (i, j) of each table is base + 10 i + j in unit, so a figure names its point.
+
+PS, FJ = 1e-12, 1e-15
+
+
+def indexed(base, unit, size=5):
+    return [[(base + 10 * i + j) * unit for j in range(size)] for i in range(size)]
+
+
+def gate_record():
+    tables = dict(cell_rise=indexed(0, PS), cell_fall=indexed(100, PS), rise_transition=indexed(200, PS),
+                  fall_transition=indexed(300, PS), rise_power=indexed(400, FJ), fall_power=indexed(500, FJ))
+    # B comes first and is slower everywhere, so a figure taken from it shows
+    other = {name: indexed(900, unit) for name, unit in
+             (("cell_rise", PS), ("cell_fall", PS), ("rise_transition", PS), ("fall_transition", PS),
+              ("rise_power", FJ), ("fall_power", FJ))}
+    return dict(name="wilt_nand2_1", expression="!(B & A)", area=7.2576, grid=grid(1.0),
+                pins={"B": dict(rise_capacitance=9e-15, fall_capacitance=9e-15, capacitance=9e-15),
+                      "A": dict(rise_capacitance=1.5e-15, fall_capacitance=2.5e-15, capacitance=2.5e-15)},
+                arcs=[dict(pin="B", sense="negative_unate", tables=other),
+                      dict(pin="A", sense="negative_unate", tables=tables)],
+                leakage=[((("B", False), ("A", False)), 1e-12), ((("B", True), ("A", True)), 4e-12)])
+
+
+def flipflop_record():
+    def output(base):
+        return dict(cell_rise=indexed(base, PS), cell_fall=indexed(base + 100, PS),
+                    rise_power=indexed(base + 200, FJ), fall_power=indexed(base + 300, FJ))
+
+    kinds = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal")
+    return dict(name="wilt_dfrbp_1", kind="flipflop", area=40.5, grid=grid(1.0),
+                constraint_slews=(0.02, 0.18, 1.62),
+                clock_tables={"Q": output(0), "Q_N": output(1000)},
+                clear_tables={"Q": {"cell_fall": indexed(2000, PS)}, "Q_N": {"cell_rise": indexed(2100, PS)}},
+                constraints={kind: indexed(3000 + 100 * number, PS, size=3)
+                             for number, kind in enumerate(kinds)},
+                pulses={"pulse_clock_high": 61 * PS, "pulse_clock_low": 62 * PS, "pulse_clear_low": 63 * PS},
+                leakage=[((0, 0, 0, 0), 1e-12), ((1, 1, 1, 1), 4e-12)])
+
+
+# KIT COMPARISON
+# delays and energy at point (1, 2), constraints at the middle (1, 1) of their tables
+
+def test_comparison_figures_of_a_gate():
+    assert figures(gate_record()) == pytest.approx(dict(
+        area=7.2576, delay_rise=12.0, delay_fall=112.0, slew_rise=212.0, slew_fall=312.0,
+        capacitance=2.5, leakage=2.5, energy=412.0 + 512.0))
+
+
+def test_comparison_figures_of_a_flipflop():
+    assert flipflop_figures(flipflop_record()) == pytest.approx(dict(
+        area=40.5, clock_rise=12.0, clock_fall=112.0, leakage=2.5,
+        energy=212.0 + 312.0 + 1212.0 + 1312.0,
+        setup_rise=3011.0, setup_fall=3111.0, hold_rise=3211.0, hold_fall=3311.0))
+
+
+def test_comparison_report_names_its_point():
+    text = report(TYPICAL, {"wilt_nand2_1": figures(gate_record())}, grid(1.0))
+    assert "pin A to Y at input slew 0.06 ns and load 0.015 pF" in text
+    assert text.splitlines()[-1].split() == ["wilt_nand2_1", "7.26", "12.0", "112.0", "212.0", "312.0",
+                                             "2.50", "2.5", "924.00"]
+
+
+def test_flipflop_report_names_its_points():
+    text = flipflop_report(TYPICAL, {"wilt_dfrbp_1": flipflop_record()})
+    assert "CLK to Q at clock slew 0.06 ns and load 0.015 pF" in text
+    assert "setup and hold at clock and D slews 0.18 ns" in text
+    assert text.splitlines()[-1].split() == ["wilt_dfrbp_1", "40.50", "12.0", "112.0", "3011.0", "3111.0",
+                                             "3211.0", "3311.0", "2.5", "3048.00"]
+
+
+@pytest.mark.parametrize("present", [FLIPFLOPS[0], FLIPFLOPS[1]])
+def test_comparison_refuses_a_missing_cell(present):
+    missing = FLIPFLOPS[1] if present == FLIPFLOPS[0] else FLIPFLOPS[0]
+    with pytest.raises(CharacteriseError, match=f"^{missing} not characterised at typ_1p20V_25C$"):
+        chosen({present: flipflop_record()}, FLIPFLOPS, TYPICAL)
+
+
+def test_comparison_keeps_its_order():
+    cells = {name: flipflop_record() for name in reversed(FLIPFLOPS)}
+    assert list(chosen(cells, FLIPFLOPS, TYPICAL)) == list(FLIPFLOPS)
+
+
+# FLIP-FLOP SPECIFY TIMES
+# entry (2, 2) of each delay table, (1, 1) of each constraint table, in ns
+
+def test_flipflop_specify_times_are_table_entries_in_ns():
+    timing = flipflop_timing(TYPICAL, flipflop_record())
+    assert (timing["library"], timing["slew"], timing["load"]) == ("wilt_typ_1p20V_25C.lib", 0.18, 0.015)
+    assert timing["clock"]["Q"] == pytest.approx((0.022, 0.122))
+    assert timing["clock"]["Q_N"] == pytest.approx((1.022, 1.122))
+    assert timing["clear"] == pytest.approx({"Q": 2.022, "Q_N": 2.122})
+    assert (timing["setup"], timing["hold"]) == (pytest.approx((3.011, 3.111)), pytest.approx((3.211, 3.311)))
+    assert (timing["recovery"], timing["removal"]) == pytest.approx((3.411, 3.511))
+    assert (timing["clock_high"], timing["clock_low"], timing["clear_low"]) == \
+        pytest.approx((0.061, 0.062, 0.063))
+
+
+# LIBERTY WRITER
+
+def test_liberty_leakage_is_in_its_unit():
+    tables = {name: [[value]] for name, value in (
+        ("cell_rise", 50e-12), ("rise_transition", 40e-12), ("cell_fall", 60e-12),
+        ("fall_transition", 45e-12), ("rise_power", 2e-15), ("fall_power", 3e-15))}
+    cell = dict(name="wilt_inv_1", expression="!A", area=7.2576, grid=Grid((0.18,), (0.015,)),
+                pins={"A": dict(rise_capacitance=1.5e-15, fall_capacitance=2.5e-15, capacitance=2.5e-15)},
+                arcs=[dict(pin="A", sense="negative_unate", tables=tables)],
+                leakage=[((("A", False),), 2e-12), ((("A", True),), 5e-12)])
+    text = write_liberty("wilt_typ_1p20V_25C", TYPICAL, {"wilt_inv_1": cell})
+    assert attribute(text, "leakage_power_unit") == "1pW"
+    body = group(text, "cell", "wilt_inv_1")
+    assert float(attribute(body, "cell_leakage_power")) == pytest.approx(3.5)
+    states = {attribute(inner, "when"): float(attribute(inner, "value"))
+              for _, inner in groups(body, "leakage_power")}
+    assert states == pytest.approx({"!A": 2.0, "A": 5.0})
+    assert table(arc(text, "wilt_inv_1", "A", "timing"), "cell_rise") == ([0.18], [0.015], [[0.05]])

@@ -7,7 +7,7 @@ from wilt import tech
 from wilt.characterise.arcs import arcs_of, input_states, when
 from wilt.characterise.bench import Point, arc_figures, models_path, read_ports
 from wilt.characterise.corners import read_corners
-from wilt.characterise.library import Subject, arc_job, leakage_job, full_state
+from wilt.characterise.library import Subject, arc_leakage, leakage_job, table_job
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sg13g2_nand2_1"
@@ -36,8 +36,8 @@ def measured(tmp_path_factory, kit_liberty):
     models = models_path()
     folder = tmp_path_factory.mktemp("kit")
     inputs = ["A", "B"]
-    leakage = leakage_job(Subject(CELL, EXPRESSION, netlist, 0.0), ports, corner,
-                           input_states(inputs), models, folder)
+    leakage, _ = leakage_job(Subject(CELL, EXPRESSION, netlist, 0.0), ports, corner,
+                              input_states(inputs), models, folder)
     index_1, index_2, _ = table(arc(kit_liberty, CELL, "A", "timing"), "cell_rise")
     slew, load = index_1[POINT[0]], index_2[POINT[1]]
     figures = {}
@@ -45,9 +45,8 @@ def measured(tmp_path_factory, kit_liberty):
         (state,) = this.states
         point = Point(CELL, str(netlist), ports, corner, this.pin, this.sense, state, slew, load,
                       POINT, 1.0, 1.0)
-        low = leakage[full_state(inputs, state, this.pin, False)][0]
-        high = leakage[full_state(inputs, state, this.pin, True)][0]
-        figures[this.pin] = arc_figures(point, arc_job(point, models, folder), (low, high))
+        values, _ = table_job([point], models, folder)
+        figures[this.pin] = arc_figures(point, values[POINT], arc_leakage(leakage, inputs, state, this.pin))
     return figures, leakage, corner.vdd
 
 

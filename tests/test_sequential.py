@@ -1,3 +1,4 @@
+import itertools
 import re
 from pathlib import Path
 
@@ -8,6 +9,7 @@ from liberty_tables import attribute, group, groups, table
 from wilt.characterise import CharacteriseError, sequential
 from wilt.characterise.corners import Corner
 from wilt.characterise.library import Register, characterise
+from wilt.ngspice import Runs, parse_values, run_deck
 
 CORNER = Corner("typ", "tt", 1.2, 25.0)
 RUN = sequential.Run("wilt_dfrbp_1", "unused.spice", sequential.PORTS, CORNER, 1.0, 0.001, 0.18)
@@ -51,39 +53,154 @@ def test_the_due_time_is_the_push_out_of_the_reference():
     assert f"at={1e-9 + sequential.PUSH_OUT * 300e-12!r}" in lines[0]
 
 
-# BRACKETS
+# SETTLED EDGES
+# An edge counts once Q ends within SETTLED of the rail it should hold
 
-MARGINS = [-2.0, -1.0, 0.0, 1.0, 2.0]
-
-
-@pytest.mark.parametrize("met, expected", [
-    ([False, True, False, True, True], (0.0, 1.0)),
-    ([False, False, True, False, True], (1.0, 2.0)),
-    ([False, False, True, True, True], (-1.0, 0.0)),
-])
-def test_the_last_failure_sets_the_bracket_wherever_the_others_lie(met, expected):
-    assert sequential.bracket(MARGINS, met, "case") == expected
+OFF_RAIL = [(1, (1 - sequential.SETTLED) * VDD - EPSILON), (0, sequential.SETTLED * VDD + EPSILON)]
+NEAR_RAIL = [(1, (1 - sequential.SETTLED) * VDD + EPSILON), (0, sequential.SETTLED * VDD - EPSILON)]
+EDGE = {"q_clear_delay": 100e-12, "q_clear_slew": 50e-12}
 
 
-def test_a_scan_with_no_failure_holds_no_bound():
-    with pytest.raises(CharacteriseError, match="meets even the smallest margin -2000 ps"):
-        sequential.bracket([m * 1e-9 for m in MARGINS], [True] * 5, "case")
+@pytest.mark.parametrize("rail, level", OFF_RAIL, ids=["high", "low"])
+def test_an_output_off_its_rail_is_refused(rail, level):
+    with pytest.raises(CharacteriseError, match=rf"q_held is .* V, not within 1% of {rail * VDD:g} V"):
+        sequential.checked_edges(RUN, {"q_held": level, **EDGE}, (("q_held", rail),), ("q_clear",), "case")
 
 
-def test_a_scan_failing_at_its_largest_margin_is_refused():
-    with pytest.raises(CharacteriseError, match="fails even the largest margin"):
-        sequential.bracket(MARGINS, [True, True, True, True, False], "case")
+@pytest.mark.parametrize("rail, level", NEAR_RAIL, ids=["high", "low"])
+def test_an_output_near_its_rail_passes(rail, level):
+    assert sequential.checked_edges(RUN, {"q_held": level, **EDGE}, (("q_held", rail),), ("q_clear",),
+                                    "case") == EDGE
 
 
-def test_bisection_keeps_the_passing_end(monkeypatch):
-    # a flip-flop that needs 123 ps of margin
-    need = 123e-12
-    monkeypatch.setattr(sequential, "constraint_deck", lambda run, kind, margins, models, coarser=1: margins)
+# SEARCH
+# Each deck holds one margin, and an end of the range that no deck tried is tried last.
+
+def fake_search(monkeypatch, need, decks):
+    """A flip-flop that meets every margin from need on; decks collects each deck's margins."""
+    monkeypatch.setattr(sequential, "constraint_deck", lambda run, kind, margins, models: margins)
     monkeypatch.setattr(sequential, "verdicts", lambda run, kind, margins, count: [m >= need for m in margins])
-    value = sequential.search_constraint(RUN, search("setup_rise"), "models",
-                                         lambda margins, names: margins)
-    spacing = 2 * sequential.reach(RUN, search("setup_rise")) / (sequential.SCAN_OFFSETS - 1) ** sequential.SCANS
-    assert need <= value <= need + spacing / 2 ** sequential.BISECTIONS
+
+    def simulate(margins, names):
+        decks.append(margins)
+        return margins
+    return simulate
+
+
+def resolution(kind):
+    low, high = sequential.search_range(RUN, search(kind))
+    return (high - low) / 2 ** (sequential.HALVINGS + 1)
+
+
+@pytest.mark.parametrize("share", [-0.45, 0.1, 0.45])
+def test_a_constraint_in_the_narrow_range_takes_one_deck_a_halving(monkeypatch, share):
+    need = share * sequential.reach(RUN, search("setup_rise"))
+    decks = []
+    value = sequential.search_constraint(RUN, search("setup_rise"), "models", fake_search(monkeypatch, need, decks))
+    assert need <= value <= need + resolution("setup_rise")
+    assert [len(margins) for margins in decks] == [1] * sequential.HALVINGS
+
+
+@pytest.mark.parametrize("share", [-0.8, 0.7])
+def test_a_constraint_past_the_narrow_range_is_found_in_the_full_one(monkeypatch, share):
+    need = share * sequential.reach(RUN, search("setup_rise"))
+    decks = []
+    value = sequential.search_constraint(RUN, search("setup_rise"), "models", fake_search(monkeypatch, need, decks))
+    assert need <= value <= need + resolution("setup_rise")
+    assert len(decks) == sequential.HALVINGS + 1 + sequential.HALVINGS + 1
+
+
+def test_a_range_met_at_its_least_margin_is_refused(monkeypatch):
+    low, _ = sequential.search_range(RUN, search("setup_rise"))
+    with pytest.raises(CharacteriseError, match="meets even the smallest margin"):
+        sequential.search_constraint(RUN, search("setup_rise"), "models", fake_search(monkeypatch, low, []))
+
+
+def test_a_range_failed_at_its_greatest_margin_is_refused(monkeypatch):
+    _, high = sequential.search_range(RUN, search("setup_rise"))
+    with pytest.raises(CharacteriseError, match="fails even the largest margin"):
+        sequential.search_constraint(RUN, search("setup_rise"), "models",
+                                     fake_search(monkeypatch, high + 1e-15, []))
+
+
+@pytest.mark.parametrize("end", [0, 1])
+def test_a_constraint_just_inside_an_end_of_the_full_range_is_found(monkeypatch, end):
+    low, high = sequential.search_range(RUN, search("setup_rise"))
+    need = (low + 1e-14, high)[end]
+    decks = []
+    value = sequential.search_constraint(RUN, search("setup_rise"), "models", fake_search(monkeypatch, need, decks))
+    assert need <= value <= need + resolution("setup_rise")
+    assert decks[-1] == [round((low, high)[end], 15)], "the full range's end is tried last"
+
+
+@pytest.mark.parametrize("share", [sequential.NARROW, 1.0])
+def test_pulse_widths_start_past_the_pin_ramp(share):
+    low, high = sequential.search_range(RUN, search("pulse_clock_high"), share)
+    assert low == pytest.approx(1.05 * RUN.ramp(0.06))
+    assert high - low == pytest.approx(2 * share * sequential.reach(RUN, search("pulse_clock_high")))
+
+
+# STARTING STATES
+# Each cycle forces the state its kind starts from, whatever the test before it left.
+
+def levels_at(sources, time):
+    found = {}
+    for pin in sequential.INPUTS:
+        level = 0
+        for start, target, ramp in sorted(sources.edges[pin]):
+            if start + ramp <= time:
+                level = target
+        found[pin] = level
+    return found
+
+
+def captures_before(sources, time):
+    """(time, level of D) of each CLK rise before time."""
+    rises = sorted(start for start, target, _ in sources.edges["CLK"] if target == 1 and start < time)
+    return [(rise, levels_at(sources, rise)["D"]) for rise in rises]
+
+
+@pytest.mark.parametrize("kind", sorted(sequential.KINDS))
+@pytest.mark.parametrize("first", [True, False])
+def test_each_cycle_starts_from_its_kinds_state(kind, first):
+    stored, clock, data, clear = sequential.START[kind]
+    sources = sequential.Sources()
+    start = 1e-9
+    if not first:
+        # the cycle before left every pin high
+        for pin in sequential.INPUTS:
+            sources.edge(pin, 0.1e-9, 1, 0.05e-9)
+    ready = sequential.prepare(sources, RUN, search(kind), start, first)
+    assert levels_at(sources, ready) == {"CLK": clock, "D": data, "RESET_B": clear}
+    resets = [time for time, target, _ in sources.edges["RESET_B"] if target == 0 and start <= time < ready]
+    captures = [(time, level) for time, level in captures_before(sources, ready) if time >= start]
+    if stored:
+        assert captures and captures[-1][1] == 1, "a 1 is captured"
+        assert not [time for time in resets if time > captures[-1][0]], "no reset after it"
+    else:
+        assert bool(resets) != first, "RESET_B clears all but the first cycle"
+        since = resets[-1] if resets else start
+        assert all(level == 0 for time, level in captures if time > since), "no 1 is captured"
+    for pin in sequential.INPUTS:
+        sources.pwl(pin, VDD)
+
+
+@pytest.mark.parametrize("kind", sorted(sequential.KINDS))
+def test_every_margin_of_a_deck_fits_its_cycle(kind):
+    # the widest range, with the edges of the pin under test in the right order
+    margins = list(sequential.search_range(RUN, search(kind)))
+    sources = sequential.Sources()
+    start, room = RUN.spacing, max(abs(margin) for margin in margins)
+    ends = []
+    for number, margin in enumerate(margins):
+        crossing, end = sequential.add_cycle(sources, RUN, search(kind), start, margin, room, first=number == 0)
+        assert crossing < end
+        ends.append(end)
+        start = end
+    for pin in sequential.INPUTS:
+        sources.pwl(pin, VDD)
+    for pin in sequential.INPUTS:
+        assert all(start + ramp < ends[-1] for start, _, ramp in sources.edges[pin])
 
 
 # WAVEFORMS
@@ -111,6 +228,24 @@ def test_the_latch_nets_follow_the_state():
     assert sequential.stored_levels((0, 0, 1, 1))["master_b"] == 0
     assert sequential.stored_levels((0, 1, 0, 0))["data_n"] == 1
     assert len(sequential.LEAKAGE_STATES) == 12
+
+
+def test_each_reset_state_stores_zero():
+    resets = [state for state in sequential.LEAKAGE_STATES if state[2] == 0]
+    assert sorted((clock, data) for clock, data, _, _ in resets) == list(itertools.product((0, 1), repeat=2))
+    assert [stored for *_, stored in resets] == [0] * 4
+
+
+def test_the_clear_sides_are_the_four_clk_and_d_states():
+    assert sorted(sequential.CLEAR_SIDES) == list(itertools.product((0, 1), repeat=2))
+
+
+def test_the_walked_deck_leaves_d_at_its_state():
+    deck = sequential.leakage_walk_deck(RUN, "models")
+    sources = re.findall(r"^vd(\d+) d\1 0 pwl\(([^)]*)\)$", deck, flags=re.MULTILINE)
+    final = {int(number): float(points.split()[-1]) for number, points in sources}
+    assert len(sources) == len(final)
+    assert final == {number: data * VDD for number, (_, data, _, _) in enumerate(sequential.LEAKAGE_STATES)}
 
 
 @pytest.mark.parametrize("level, message", [(0.5, "should hold Q = 1"), (VDD, "draws")])
@@ -219,8 +354,9 @@ def test_reset_release_energy_holds_with_three_times_the_room(tmp_path, monkeypa
     (power,) = [inner for _, inner in groups(group(typical_cell(), "pin", "RESET_B"), "internal_power")]
     listed = float(re.search(r'rise_power \(scalar\) \{\s*values \("([^"]+)"\)', power).group(1)) * 1e-12
     monkeypatch.setattr(sequential, "SPACING", 3 * sequential.SPACING)
-    sides = [(side, sequential.clear_job(typical_run(), 0.18, models_path(), side, tmp_path))
-             for side in sequential.CLEAR_SIDES]
+    with Runs(tmp_path) as simulate_deck:
+        sides = [(side, sequential.clear_run(simulate_deck, typical_run(), 0.18, side, models_path()))
+                 for side in sequential.CLEAR_SIDES]
     _, figures = worst(sides, "q_clear_delay")
     assert figures["release_energy"] == pytest.approx(listed, rel=0.25)
     assert abs(figures["clear_energy"]) > 2 * abs(listed), "the clear moves both outputs and costs more"
@@ -244,3 +380,59 @@ def test_each_clear_edge_takes_its_slowest_side_state_in_either_order(sides, mon
     assert clears[0, 0]["q_clear_delay"] == 150e-12
     assert clears[0, 0]["qn_clear_delay"] == 300e-12
     assert clears[0, 0]["clear_energy"] == 1.0, "the energy goes with Q's edge"
+
+
+# TIME STEP OF THE DELAY DECKS
+# Each rising_edge and clear figure at the least load, at the sharpest and the
+# longest slew, against the same deck run with a 0.5 ps step throughout.
+
+REFERENCE_STEP = 0.5e-12
+CLEAR_SIDE = (1, 1)
+
+
+def reference_edges(text, stop, edges, folder):
+    """Delays and slews of the deck run with REFERENCE_STEP up to stop, past its last measured edge."""
+    fine, count = re.subn(r"^tran .*$", f"tran {REFERENCE_STEP!r} {stop!r} 0 {REFERENCE_STEP!r}", text,
+                          flags=re.MULTILINE)
+    assert count == 1
+    names = [f"{edge}_{kind}" for edge in edges for kind in ("delay", "slew")]
+    return parse_values(run_deck(fine, folder), names)
+
+
+def step_cases():
+    # the library reads the input pins at another slew, so these decks leave their windows out
+    from wilt.characterise.bench import models_path
+    from wilt.characterise.corners import grid
+    models, slews = models_path(), grid(1.0).slews
+    run = typical_run(grid(1.0).loads[0])
+    for slew in (slews[0], slews[-1]):
+        text, plan = sequential.capture_deck(run, slew, models, pins=False)
+        edges = ("q_rise", "qn_fall", "q_fall", "qn_rise")
+        yield (f"rising_edge at {slew:g} ns", edges,
+               lambda simulate_deck, slew=slew: sequential.capture_run(simulate_deck, run, slew, models, False),
+               lambda folder, text=text, stop=sum(plan["capture0"]), edges=edges:
+                   reference_edges(text, stop, edges, folder))
+        text, plan = sequential.clear_deck(run, slew, models, CLEAR_SIDE, pins=False)
+        edges = ("q_clear", "qn_clear")
+        yield (f"clear at {slew:g} ns", edges,
+               lambda simulate_deck, slew=slew: sequential.clear_run(simulate_deck, run, slew, CLEAR_SIDE, models,
+                                                                     False),
+               lambda folder, text=text, stop=sum(plan["clear"]), edges=edges:
+                   reference_edges(text, stop, edges, folder))
+
+
+def test_delays_and_slews_hold_against_a_half_picosecond_step(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    cases = list(step_cases())
+    # the reference decks take up to a minute each on one core, so they run side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        references = [pool.submit(reference, tmp_path / f"reference{number}")
+                      for number, (_, _, _, reference) in enumerate(cases)]
+        with Runs(tmp_path / "rule") as simulate_deck:
+            measured = [ours(simulate_deck) for _, _, ours, _ in cases]
+        for (name, edges, _, _), figures, reference in zip(cases, measured, references):
+            fine = reference.result()
+            for edge in edges:
+                for kind in ("delay", "slew"):
+                    key = f"{edge}_{kind}"
+                    assert figures[key] == pytest.approx(fine[key], abs=2e-12), f"{name}: {key}"

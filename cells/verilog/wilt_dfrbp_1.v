@@ -20,11 +20,11 @@ module wilt_dfrbp_1 (CLK, D, RESET_B, Q, Q_N);
     (posedge CLK => (Q_N : D)) = (0.360, 0.330);
     (negedge RESET_B => (Q : 1'b0)) = (0.194, 0.194);
     (negedge RESET_B => (Q_N : 1'b0)) = (0.354, 0.354);
-    $setuphold(posedge CLK, posedge D, 0.090, -0.051);
-    $setuphold(posedge CLK, negedge D, 0.061, 0.043);
-    $recrem(posedge RESET_B, posedge CLK, 0.086, -0.063);
-    $width(posedge CLK, 0.171);
+    $setuphold(posedge CLK, posedge D, 0.091, -0.053);
+    $setuphold(posedge CLK, negedge D, 0.061, 0.041);
+    $recrem(posedge RESET_B, posedge CLK, 0.084, -0.064);
+    $width(posedge CLK, 0.170);
     $width(negedge CLK, 0.157);
-    $width(negedge RESET_B, 0.096);
+    $width(negedge RESET_B, 0.094);
   endspecify
 endmodule

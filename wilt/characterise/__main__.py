@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from wilt import catalogue, tech
-from wilt.characterise import CharacteriseError
+from wilt.characterise import CharacteriseError, sequential
 from wilt.characterise.corners import LIMITS, read_corners
 from wilt.characterise.library import characterise, run_count, subjects_of
 from wilt.views.liberty import write_liberty
@@ -61,19 +61,30 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="catalogue names (default: all)")
     parser.add_argument("--build", default=Path("build"), type=Path)
     parser.add_argument("--limits", default=LIMITS, type=Path)
+    parser.add_argument("--out", type=Path, default=None,
+                        help="folder of lib/ and views/verilog/ (default: the build folder)")
     parser.add_argument("--jobs", type=int, default=None, help="workers (default: the cores given)")
+    parser.add_argument("--search-step", type=float, default=None, metavar="PS",
+                        help="floor of the searches' time step at the first corner "
+                             f"(default {sequential.SEARCH_STEP * 1e12:g} ps)")
     args = parser.parse_args(argv)
+    out = args.out or args.build
+    search_step = sequential.SEARCH_STEP if args.search_step is None else args.search_step * 1e-12
+    if not search_step > 0:
+        print(f"error: search step {args.search_step:g} ps is not positive", file=sys.stderr)
+        return 1
     names = args.cells or [entry.name for entry in catalogue.CELLS + catalogue.STAGE_CELLS]
     outputs = []
     try:
         corners = read_corners(args.limits)
-        outputs = [args.build / "lib" / f"{library_name(corner)}.lib" for corner in corners]
+        outputs = [out / "lib" / f"{library_name(corner)}.lib" for corner in corners]
         for path in outputs:
             path.unlink(missing_ok=True)
         subjects = subjects_of(names, args.build)
         print(f"{run_count(subjects, corners)} ngspice runs planned for {len(subjects)} cells "
               f"at {len(corners)} corners")
-        library, scales = characterise(subjects, corners, args.build / "characterise", args.jobs)
+        library, scales = characterise(subjects, corners, args.build / "characterise", args.jobs,
+                                       search_step=search_step)
     except (CharacteriseError, tech.KitError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -91,7 +102,7 @@ def main(argv=None):
                                           specify_timing(first, cell))
         else:
             text = write_verilog(subject.name, subject.expression, specify_timing(first, cell))
-        write_atomic(args.build / "views" / "verilog" / f"{subject.name}.v", text)
+        write_atomic(out / "views" / "verilog" / f"{subject.name}.v", text)
     return 0
 
 

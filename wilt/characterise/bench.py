@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -6,6 +7,7 @@ from wilt import tech
 from wilt.characterise import CharacteriseError
 from wilt.characterise.arcs import OUTPUT, describe
 from wilt.characterise.corners import Corner
+from wilt.ngspice import SimulationError, parse_times
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -30,6 +32,73 @@ def models_path():
     if not path.is_file():
         raise CharacteriseError(f"no model file at {path}")
     return path
+
+
+# OUTPUT EDGES
+# The step of a table run is set before the run from its input edges. Every
+# output edge must then hold EDGE_STEPS timepoints between its 20 % and 80 %
+# crossings; where the step is too coarse for that, the run is repeated with
+# breakpoints (marks) across the edge. A coarse run overestimates a slew up to
+# threefold, so the marks go MARK_SHARE of the slew it measured apart.
+EDGE_STEPS = 3
+MARK_SHARE = 1 / 9
+MARK_REACH = 1.0
+TABLE_PASSES = 3
+
+
+def coarse_edges(edges, step, marks=()):
+    """Names of the edges, each (20 % time, 80 % time), that the step and marks sample too coarsely."""
+    found = []
+    for name, (start, end) in edges.items():
+        low, high = min(start, end), max(start, end)
+        need = (high - low) / EDGE_STEPS
+        if step <= need:
+            continue
+        inside = [mark for mark in marks if low - need <= mark <= high + need]
+        covered = (len(inside) >= 2 and inside[0] <= low and inside[-1] >= high
+                   and all(b - a <= need for a, b in zip(inside, inside[1:])))
+        if not covered:
+            found.append(name)
+    return found
+
+
+def edge_marks(edges):
+    """Breakpoints across each edge, MARK_SHARE of its slew apart, from MARK_REACH slews before it to as far after."""
+    marks = set()
+    for start, end in edges.values():
+        low, high = min(start, end), max(start, end)
+        slew = high - low
+        if not slew > 0:
+            raise CharacteriseError(f"an output edge from {start:g} s to {end:g} s has no slew")
+        pitch = slew * MARK_SHARE
+        first = low - MARK_REACH * slew
+        count = int(math.ceil((high + MARK_REACH * slew - first) / pitch))
+        marks.update(round(first + k * pitch, 15) for k in range(count + 1))
+    return tuple(sorted(mark for mark in marks if mark > 0))
+
+
+def sampled_run(simulate, deck_of, slews, step, what):
+    """Output of a table run whose output edges are sampled finely enough.
+
+    deck_of(marks) writes the deck; slews names its trig-targ slew measures.
+    """
+    marks = ()
+    for _ in range(TABLE_PASSES):
+        output = simulate(deck_of(marks))
+        try:
+            edges = parse_times(output, slews)
+        except SimulationError as error:
+            raise CharacteriseError(f"{what}: {error}") from None
+        coarse = coarse_edges(edges, step, marks)
+        if not coarse:
+            return output
+        marks = edge_marks(edges)
+    raise CharacteriseError(f"{what}: {', '.join(coarse)} still under {EDGE_STEPS} steps "
+                            f"after {TABLE_PASSES} runs")
+
+
+def marks_source(marks):
+    return f"vmarks marks 0 pwl(0 0{''.join(f' {mark!r} 0' for mark in marks)})"
 
 
 # NETLIST
@@ -98,7 +167,7 @@ def schedule(point):
                 end=start + 2 * window, stop=start + 2 * window + 2 * step, step=step)
 
 
-def arc_deck(point, models):
+def arc_deck(point, models, marks=()):
     vdd = point.corner.vdd
     times = schedule(point)
     ramp, rise_at, fall_at, end = times["ramp"], times["rise_at"], times["fall_at"], times["end"]
@@ -125,6 +194,7 @@ def arc_deck(point, models):
     ]
     lines += [f"vside_{pin} {pin} 0 {vdd if value else 0.0!r}" for pin, value in sides.items()]
     lines += [f"cload {OUTPUT} 0 {point.load!r}p",
+              marks_source(marks),
               f"xdut {' '.join(point.ports)} {point.cell}",
               "",
               "* EDGES",
@@ -149,6 +219,7 @@ def arc_deck(point, models):
     return "\n".join(lines)
 
 
+ARC_SLEWS = ("slew_up", "slew_down")
 ARC_VALUES = ("delay_up", "delay_down", "slew_up", "slew_down", "charge_up", "charge_down",
               "supply_up", "supply_down", "out_up", "out_down")
 

@@ -1,18 +1,20 @@
+import heapq
+import itertools
 import json
 import os
 import time
-from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
-from dataclasses import dataclass
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from wilt import catalogue
 from wilt.characterise import CharacteriseError
 from wilt.characterise.arcs import arcs_of, describe, input_states
-from wilt.characterise.bench import (ARC_VALUES, Point, arc_deck, arc_figures, check_ports,
-                                     leakage_deck, models_path, read_ports)
+from wilt.characterise.bench import (ARC_SLEWS, ARC_VALUES, Point, arc_deck, arc_figures, check_ports,
+                                     leakage_deck, models_path, read_ports, sampled_run, schedule)
 from wilt.characterise import sequential
 from wilt.characterise.corners import grid, round_scale, stage_time
-from wilt.ngspice import SimulationError, parse_values, run_deck
+from wilt.ngspice import Runs, SimulationError, parse_values, run_deck
 
 # pin capacitance is read at this input slew and the least load
 CAPACITANCE_SLEW = 2
@@ -66,35 +68,36 @@ def subjects_of(names, build):
 
 # RUN COUNT
 
-def run_count(subjects, corners):
-    """ngspice runs for a library: a scale run a corner, then a leakage run and a table of runs
-    for every side state of every arc of each cell."""
-    per_corner = 0
+def planned_runs(subject, corner_count=1):
+    """ngspice runs planned for one cell at each corner: its leakage run and its tables, and for a
+    flip-flop its searches. A table run repeated for its output edges counts again when done."""
     points = len(grid(1.0).slews) * len(grid(1.0).loads)
-    for subject in subjects:
-        per_corner += 1
-        if isinstance(subject, Register):
-            searches = len(searches_of(grid(1.0), {}))
-            per_corner += (1 + len(sequential.CLEAR_SIDES)) * points
-            per_corner += searches * (sequential.SCANS + sequential.BISECTIONS)
-            continue
-        for arc in arcs_of(subject.expression):
-            per_corner += len(arc.states) * points
-    return len(corners) * (1 + per_corner)
+    if isinstance(subject, Register):
+        searches = len(searches_of(grid(1.0), {}))
+        return corner_count * (1 + (1 + len(sequential.CLEAR_SIDES)) * points
+                               + searches * sequential.HALVINGS)
+    return corner_count * (1 + sum(len(arc.states) * points for arc in arcs_of(subject.expression)))
+
+
+def run_count(subjects, corners):
+    """ngspice runs planned for a library: a scale run a corner and each cell's runs."""
+    return len(corners) + sum(planned_runs(subject, len(corners)) for subject in subjects)
 
 
 # JOBS
+# Each task runs in a worker of the pool, in the worker's own folder, and
+# returns its figures with the ngspice runs it took.
 
 def _folder(workdir):
     return Path(workdir) / f"worker-{os.getpid()}"
 
 
-def leakage_job(subject, ports, corner, states, models, workdir):
+def leakage_job(subject, ports, corner, states, models, folder):
     """Supply current and the high inputs' current of each state, in A."""
     deck = leakage_deck(subject.name, subject.netlist, ports, corner, states, models)
     names = [f"{kind}{number}" for number in range(len(states)) for kind in ("supply", "inputs")]
     try:
-        values = parse_values(run_deck(deck, _folder(workdir)), names)
+        values = parse_values(run_deck(deck, folder), names)
     except SimulationError as error:
         raise CharacteriseError(f"{subject.name} leakage at {corner.name}: {error}") from None
     currents = {}
@@ -104,14 +107,21 @@ def leakage_job(subject, ports, corner, states, models, workdir):
             raise CharacteriseError(f"{subject.name} leakage at {corner.name} ({describe(state)}): "
                                     f"supply current {supply:g} A is not positive")
         currents[state] = (supply, inputs)
-    return currents
+    return currents, 1
 
 
-def arc_job(point, models, workdir):
-    try:
-        return parse_values(run_deck(arc_deck(point, models), _folder(workdir)), ARC_VALUES)
-    except SimulationError as error:
-        raise CharacteriseError(f"{point.name()}: {error}") from None
+def table_job(points, models, folder):
+    """Values of each point of one arc at one side state, keyed by table index, in one session."""
+    found = {}
+    with Runs(folder) as simulate:
+        for point in points:
+            try:
+                output = sampled_run(simulate, lambda marks: arc_deck(point, models, marks), ARC_SLEWS,
+                                     schedule(point)["step"], point.name())
+                found[point.index] = parse_values(output, ARC_VALUES)
+            except SimulationError as error:
+                raise CharacteriseError(f"{point.name()}: {error}") from None
+        return found, simulate.count
 
 
 # TABLES
@@ -161,7 +171,7 @@ def pin_capacitance(arc, figures):
 
 # FLIP-FLOPS
 
-def searches_of(table_grid, captures, clears=None):
+def searches_of(table_grid, captures, clears=None, floor=sequential.SEARCH_STEP):
     """(key, Search) of every constraint of a flip-flop at one corner.
 
     captures and clears map (slew index, load index) to the delay decks'
@@ -178,26 +188,26 @@ def searches_of(table_grid, captures, clears=None):
         for i in sequential.CONSTRAINT_SLEWS:
             for j in sequential.CONSTRAINT_SLEWS:
                 search = sequential.Search(sequential.KINDS[kind], slews[i], slews[j],
-                                           reference(captures, (i, 0), watched))
+                                           reference(captures, (i, 0), watched), floor)
                 found.append(((kind, i, j), search))
     sharp = sequential.PULSE_SLEW
     for kind, figures, watched in (("pulse_clock_high", captures, "q_rise_delay"),
                                    ("pulse_clock_low", captures, "q_rise_delay"),
                                    ("pulse_clear_low", clears, "q_clear_delay")):
         search = sequential.Search(sequential.KINDS[kind], slews[sharp], slews[sharp],
-                                   reference(figures, (sharp, 0), watched))
+                                   reference(figures, (sharp, 0), watched), floor)
         found.append(((kind, sharp, sharp), search))
     return found
 
 
-def register_figures(results, corner, subject, table_grid):
+def register_figures(results, corner, subject, table_grid, rows=None):
     """Capture figures at each point, and the clear figures of the slowest side state there.
 
     Each output's clear edge takes the side state whose delay to it is greatest,
-    and its slew and energy go with it.
+    and its slew and energy go with it. rows limits the slews read to those done.
     """
     captures, clears = {}, {}
-    for i in range(len(table_grid.slews)):
+    for i in (range(len(table_grid.slews)) if rows is None else rows):
         for j in range(len(table_grid.loads)):
             captures[i, j] = results[corner.name, subject.name, "capture", i, j]
             sides = [(side, results[corner.name, subject.name, "clear", i, j, side])
@@ -270,9 +280,28 @@ def flipflop_cell(subject, table_grid, figures):
 
 
 # LIBRARY
+# Tasks go to the pool in order of priority: the flip-flop's rows at the
+# constraint slews first, since its searches start from their delays, then
+# the searches as their rows come in, then the rest, smallest last.
 
-def characterise(subjects, corners, workdir, jobs=None, log=print):
-    """Figures of every subject at every corner, keyed by corner name, then cell name."""
+ROWS_FIRST, SEARCHES, TABLES = 0, 1, 2
+
+
+@dataclass(order=True)
+class Task:
+    priority: int
+    order: int
+    job: object = field(compare=False)
+    args: tuple = field(compare=False)
+    key: tuple = field(compare=False)
+    owner: tuple = field(compare=False)
+
+
+def characterise(subjects, corners, workdir, jobs=None, log=print, search_step=sequential.SEARCH_STEP):
+    """Figures of every subject at every corner, keyed by corner name, then cell name.
+
+    search_step is the floor of the searches' time step at the first corner.
+    """
     workdir = Path(workdir)
     models = models_path()
     jobs = jobs or len(os.sched_getaffinity(0))
@@ -295,53 +324,87 @@ def characterise(subjects, corners, workdir, jobs=None, log=print):
     plans = [(corner, subject, arcs, inputs, ports, grid(scales[corner.name], subject.drive))
              for corner in corners for subject, arcs, inputs, ports in cells]
 
-    points, futures, searches = {}, {}, {}
-    started = time.monotonic()
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        # a flip-flop's delays go first, since its constraint searches start from them
-        for corner in corners:
-            folder = workdir / corner.name
-            for subject, ports in registers:
-                table_grid, runs = register_runs(subject, ports, corner, scales[corner.name])
-                first = table_grid.loads[0]
-                futures[pool.submit(_in_worker, sequential.leakage_job, runs[first], models, folder)] = \
-                    (corner.name, subject.name, "leakage")
+    tasks, points = [], {}
+
+    def add(priority, job, args, key, owner):
+        heapq.heappush(tasks, Task(priority, next(counter), job, args, key, owner))
+        owners_open[owner] = owners_open.get(owner, 0) + 1
+
+    counter = itertools.count()
+    owners_open, owners = {}, {}
+    needed = sorted(set(sequential.CONSTRAINT_SLEWS) | {sequential.PULSE_SLEW})
+    for corner in corners:
+        folder = workdir / corner.name
+        for subject, ports in registers:
+            owner = (corner.name, subject.name)
+            owners[owner] = dict(planned=planned_runs(subject), done=0, cpu=0.0)
+            table_grid, runs = register_runs(subject, ports, corner, scales[corner.name])
+            add(TABLES, sequential.leakage_job, (runs[table_grid.loads[0]], models, folder),
+                (*owner, "leakage"), owner)
+            loads = [runs[load] for load in table_grid.loads]
+            for i, slew in enumerate(table_grid.slews):
+                # the input pins are read at CAPACITANCE_SLEW and the least load
+                pins_at = 0 if i == CAPACITANCE_SLEW else None
+                add(ROWS_FIRST if i in needed else TABLES, sequential.row_job,
+                    (loads, slew, pins_at, models, folder), (*owner, "row", i), owner)
+    for corner, subject, arcs, inputs, ports, table_grid in plans:
+        folder = workdir / corner.name
+        owner = (corner.name, subject.name)
+        owners[owner] = dict(planned=planned_runs(subject), done=0, cpu=0.0)
+        add(TABLES, leakage_job, (subject, ports, corner, input_states(inputs), models, folder), owner, owner)
+        for arc in arcs:
+            for state in arc.states:
+                table = []
                 for i, slew in enumerate(table_grid.slews):
                     for j, load in enumerate(table_grid.loads):
-                        futures[pool.submit(_in_worker, sequential.capture_job, runs[load], slew, models,
-                                            folder)] = (corner.name, subject.name, "capture", i, j)
-                        for side in sequential.CLEAR_SIDES:
-                            key = (corner.name, subject.name, "clear", i, j, side)
-                            futures[pool.submit(_in_worker, sequential.clear_job, runs[load], slew, models,
-                                                side, folder)] = key
-        for corner, subject, arcs, inputs, ports, table_grid in plans:
-            folder = workdir / corner.name
-            states = input_states(inputs)
-            key = (corner.name, subject.name)
-            futures[pool.submit(leakage_job, subject, ports, corner, states, models, folder)] = key
-            for arc in arcs:
-                for state in arc.states:
-                    for i, slew in enumerate(table_grid.slews):
-                        for j, load in enumerate(table_grid.loads):
-                            point = Point(subject.name, str(subject.netlist), ports, corner, arc.pin,
-                                          arc.sense, state, slew, load, (i, j),
-                                          scales[corner.name], subject.drive)
-                            key = (corner.name, subject.name, arc.pin, state, i, j)
-                            points[key] = point
-                            futures[pool.submit(arc_job, point, models, folder)] = key
-        results = _collect(futures)
-        for corner in corners:
-            folder = workdir / corner.name
-            for subject, ports in registers:
-                table_grid, runs = register_runs(subject, ports, corner, scales[corner.name])
-                captures, clears = register_figures(results, corner, subject, table_grid)
-                for key, search in searches_of(table_grid, captures, clears):
-                    run = runs[table_grid.loads[0]]
-                    searches[pool.submit(_in_worker, sequential.constraint_job, run, search, models,
-                                         folder)] = (corner.name, subject.name, "constraint", *key)
-        results.update(_collect(searches))
-    log(f"{len(futures)} runs and {len(searches)} constraint searches in "
-        f"{time.monotonic() - started:.0f} s on {jobs} workers")
+                        point = Point(subject.name, str(subject.netlist), ports, corner, arc.pin,
+                                      arc.sense, state, slew, load, (i, j), scales[corner.name],
+                                      subject.drive)
+                        points[corner.name, subject.name, arc.pin, state, i, j] = point
+                        table.append(point)
+                add(TABLES, table_job, (table, models, folder), (*owner, arc.pin, state), owner)
+
+    results = {}
+    released = set()
+    started = time.monotonic()
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        running = {}
+        while tasks or running:
+            while tasks and len(running) < jobs:
+                task = heapq.heappop(tasks)
+                running[pool.submit(_timed, task.job, *task.args)] = task
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                task = running.pop(future)
+                if future.exception() is not None:
+                    for other in running:
+                        other.cancel()
+                    raise future.exception()
+                figures, runs, cpu = future.result()
+                store(results, task.key, figures)
+                owner = owners[task.owner]
+                owner["done"] += runs
+                owner["cpu"] += cpu
+                owners_open[task.owner] -= 1
+                if owners_open[task.owner] == 0:
+                    corner_name, cell = task.owner
+                    log(f"{cell} at {corner_name}: {owner['done']} runs of {owner['planned']} planned, "
+                        f"{owner['cpu']:.0f} CPU-s, {time.monotonic() - started:.0f} s elapsed")
+            for corner in corners:
+                folder = workdir / corner.name
+                for subject, ports in registers:
+                    owner = (corner.name, subject.name)
+                    if owner in released or any((*owner, "capture", i, 0) not in results for i in needed):
+                        continue
+                    released.add(owner)
+                    table_grid, runs = register_runs(subject, ports, corner, scales[corner.name])
+                    captures, clears = register_figures(results, corner, subject, table_grid, needed)
+                    for key, search in searches_of(table_grid, captures, clears, search_step):
+                        add(SEARCHES, sequential.constraint_job,
+                            (runs[table_grid.loads[0]], search, models, folder),
+                            (*owner, "constraint", *key), owner)
+    log(f"{sum(owner['done'] for owner in owners.values())} runs in {time.monotonic() - started:.0f} s "
+        f"on {jobs} workers")
 
     library = {}
     for corner, subject, arcs, inputs, ports, table_grid in plans:
@@ -354,13 +417,11 @@ def characterise(subjects, corners, workdir, jobs=None, log=print):
         for arc in arcs:
             figures = {}
             for state in arc.states:
-                low = full_state(inputs, state, arc.pin, False)
-                high = full_state(inputs, state, arc.pin, True)
+                currents = arc_leakage(leakage, inputs, state, arc.pin)
                 for i in range(size[0]):
                     for j in range(size[1]):
                         key = (corner.name, subject.name, arc.pin, state, i, j)
-                        figures[state, i, j] = arc_figures(points[key], results[key],
-                                                           (leakage[low][0], leakage[high][0]))
+                        figures[state, i, j] = arc_figures(points[key], results[key], currents)
             cell["arcs"].append(dict(pin=arc.pin, sense=arc.sense,
                                      tables=arc_tables(arc, figures, size)))
             cell["pins"][arc.pin] = pin_capacitance(arc, figures)
@@ -378,22 +439,38 @@ def characterise(subjects, corners, workdir, jobs=None, log=print):
     return library, scales
 
 
-def _in_worker(job, *args):
-    """Run a flip-flop job with the worker's own folder as its last argument."""
+def store(results, key, figures):
+    """Results under the keys the tables read: a gate table point by point, a flip-flop row by run."""
+    if key[2:3] == ("row",):
+        i = key[3]
+        for (kind, j, *side), value in figures.items():
+            results[(*key[:2], kind, i, j, *side)] = value
+    elif len(key) == 4 and isinstance(key[3], tuple):
+        for (i, j), value in figures.items():
+            results[(*key, i, j)] = value
+    else:
+        results[key] = figures
+
+
+def _timed(job, *args):
+    """A task's figures and runs, and the CPU time it and its ngspice runs took.
+
+    The last argument, a corner's folder, becomes the worker's own folder in it.
+    """
     *rest, workdir = args
-    return job(*rest, _folder(workdir))
-
-
-def _collect(futures):
-    done, pending = wait(futures, return_when=FIRST_EXCEPTION)
-    failed = [future for future in done if future.exception() is not None]
-    if failed:
-        for future in pending:
-            future.cancel()
-        raise failed[0].exception()
-    return {key: future.result() for future, key in futures.items()}
+    before = os.times()
+    figures, runs = job(*rest, _folder(workdir))
+    after = os.times()
+    cpu = sum(getattr(after, name) - getattr(before, name)
+              for name in ("user", "system", "children_user", "children_system"))
+    return figures, runs, cpu
 
 
 def full_state(inputs, side, pin, value):
     values = dict(side, **{pin: value})
     return tuple((name, values[name]) for name in inputs)
+
+
+def arc_leakage(leakage, inputs, side, pin):
+    """Supply current of an arc's side state with its pin low, then high, from the leakage run."""
+    return tuple(leakage[full_state(inputs, side, pin, value)][0] for value in (False, True))

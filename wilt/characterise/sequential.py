@@ -4,8 +4,8 @@ from pathlib import Path
 
 from wilt.characterise import CharacteriseError
 from wilt.characterise.bench import (DELAY_SHARE, DRIVE_RESISTANCE, INNER_CAPACITANCE, SETTLED,
-                                     SETTLING_CONSTANTS, SLEW_HIGH, SLEW_LOW)
-from wilt.ngspice import SimulationError, parse_values, run_deck
+                                     SETTLING_CONSTANTS, SLEW_HIGH, SLEW_LOW, marks_source, sampled_run)
+from wilt.ngspice import Runs, SimulationError, parse_values, run_deck
 
 CLOCK, DATA, CLEAR = "CLK", "D", "RESET_B"
 INPUTS = (CLOCK, DATA, CLEAR)
@@ -15,22 +15,22 @@ PORTS = INPUTS + OUTPUTS + ("VDD", "VSS")
 # A constraint holds while the clock-to-output delay stays within 10 % of its
 # own, and the output ends within SETTLED of its rail.
 PUSH_OUT = 1.1
-# A first scan brackets the constraint within half the two edges' ramps and
-# REACH, a second scan splits that bracket, and the bisection splits the last.
+# The search halves its range one cycle a transient. It first tries half the
+# full range, which holds every constraint of wilt_dfrbp_1 with room to spare,
+# and the full range, with one halving more, only when that misses.
 REACH = 0.5e-9
-SCAN_OFFSETS = 8
-SCANS = 2
-BISECTIONS = 4
-# the scan only brackets, so it takes steps this many times longer than the bisection
-SCAN_COARSER = 2
+HALVINGS = 9
+NARROW = 0.5
 # times are rounded to this, and edges of one pin must lie at least this far apart
 RESOLUTION = 1e-15
 # room between events, 0.2 ns at the first corner, scaled like the slews
 SPACING = 0.2e-9
-# The time step is 5 ps at the first corner, scaled like the slews, and never
-# finer than a RAMP_STEPS-th of the sharpest edge under test: a 2.7 ns ramp
-# at 5 ps took 50,000 steps a search.
-STEP = 5e-12
+# The time step of a table deck is TABLE_STEP and that of a search SEARCH_STEP,
+# each at the first corner and scaled like the slews, and never finer than a
+# RAMP_STEPS-th of the sharpest edge under test: a 2.7 ns ramp at 5 ps took
+# 50,000 steps a search.
+TABLE_STEP = 5e-12
+SEARCH_STEP = 25e-12
 RAMP_STEPS = 50
 # constraint tables take these slews of the delay grid
 CONSTRAINT_SLEWS = (0, 2, 4)
@@ -90,6 +90,10 @@ class Sources:
         self.edges[pin].append((start, level, ramp))
         return start + ramp / 2
 
+    def level(self, pin):
+        """Level after the pin's last edge."""
+        return max(self.edges[pin])[1] if self.edges[pin] else 0
+
     def pwl(self, pin, vdd):
         points, level, last = [(0.0, 0.0)], 0, 0.0
         for start, target, ramp in sorted(self.edges[pin]):
@@ -100,11 +104,13 @@ class Sources:
         return " ".join(f"{t!r} {v!r}" for t, v in points)
 
 
-def time_step(run, *slews):
-    return max(STEP * run.scale, min(run.ramp(slew) for slew in slews) / RAMP_STEPS)
+def time_step(run, *slews, floor=None):
+    """The step of a deck: the floor, TABLE_STEP unless given, or a RAMP_STEPS-th of the sharpest edge."""
+    floor = TABLE_STEP if floor is None else floor
+    return max(floor * run.scale, min(run.ramp(slew) for slew in slews) / RAMP_STEPS)
 
 
-def deck(run, sources, stop, measures, models, step):
+def deck(run, sources, stop, measures, models, step, marks=()):
     vdd = run.corner.vdd
     lines = [f"* {run.describe()}",
              f".lib {models} mos_{run.corner.process}",
@@ -116,7 +122,8 @@ def deck(run, sources, stop, measures, models, step):
              "vss VSS 0 0"]
     lines += [f"v{pin.lower()} {pin} 0 pwl({sources.pwl(pin, vdd)})" for pin in INPUTS]
     lines += [f"cload_{pin.lower()} {pin} 0 {run.load!r}p" for pin in OUTPUTS]
-    lines += [f"xdut {' '.join(run.ports)} {run.cell}",
+    lines += [marks_source(marks),
+              f"xdut {' '.join(run.ports)} {run.cell}",
               "",
               "* EVENTS",
               ".control",
@@ -157,6 +164,9 @@ def edge_measures(name, trigger, trigger_edge, trigger_count, output, edge, vdd)
 
 CAPTURE_WINDOWS = ("capture1", "clock_fall", "clock_rise", "idle", "data_fall", "capture0",
                    "clock_fall0", "data_rise")
+# Clock edges that move no output, and the rise of D, give the pins' capacitance
+# and energy at one point only; the other points leave them out.
+SHORT_CAPTURE_WINDOWS = ("capture1", "clock_fall", "data_fall", "capture0")
 # the windows in which an output moves wait for it to settle on its load
 MOVING = ("capture1", "capture0", "clear")
 
@@ -172,46 +182,54 @@ def windows(run, names, ramp):
     return found
 
 
-def capture_plan(run, clock_slew):
+def capture_plan(run, clock_slew, pins=True):
     """Windows of the capture deck: capture 1, clock edges with no change, capture 0."""
-    return windows(run, CAPTURE_WINDOWS, run.ramp(clock_slew))
+    return windows(run, CAPTURE_WINDOWS if pins else SHORT_CAPTURE_WINDOWS, run.ramp(clock_slew))
 
 
-def capture_deck(run, clock_slew, models):
+CLOCK_LEVELS = {"capture1": 1, "clock_fall": 0, "clock_rise": 1, "idle": 0, "capture0": 1, "clock_fall0": 0}
+WINDOW_PINS = {"capture1": CLOCK, "clock_fall": CLOCK, "clock_rise": CLOCK, "idle": None,
+               "data_fall": DATA, "capture0": CLOCK, "clock_fall0": None, "data_rise": DATA}
+
+
+def capture_deck(run, clock_slew, models, marks=(), pins=True):
     vdd = run.corner.vdd
-    plan = capture_plan(run, clock_slew)
+    plan = capture_plan(run, clock_slew, pins)
     at = {name: start for name, (start, _) in plan.items()}
     first = at["capture1"]
     clock, quiet = run.ramp(clock_slew), run.ramp(run.quiet_slew)
     sources = Sources()
     sources.edge(CLEAR, run.spacing, 1, quiet)
     sources.edge(DATA, 2 * run.spacing, 1, quiet)
-    for name, level in (("capture1", 1), ("clock_fall", 0), ("clock_rise", 1), ("idle", 0),
-                        ("capture0", 1), ("clock_fall0", 0)):
-        sources.edge(CLOCK, at[name], level, clock)
-    sources.edge(DATA, at["data_fall"], 0, quiet)
-    sources.edge(DATA, at["data_rise"], 1, quiet)
-    stop = sum(plan["data_rise"])
+    for name in plan:
+        if name in CLOCK_LEVELS:
+            sources.edge(CLOCK, at[name], CLOCK_LEVELS[name], clock)
+        elif name != "idle":
+            sources.edge(DATA, at[name], int(name == "data_rise"), quiet)
+    stop = sum(plan[list(plan)[-1]])
+    captures = [name for name in plan if CLOCK_LEVELS.get(name) == 1]
+    count = captures.index("capture0") + 1
     measures = []
     measures += edge_measures("q_rise", CLOCK, "rise", 1, "Q", "rise", vdd)
     measures += edge_measures("qn_fall", CLOCK, "rise", 1, "Q_N", "fall", vdd)
-    measures += edge_measures("q_fall", CLOCK, "rise", 3, "Q", "fall", vdd)
-    measures += edge_measures("qn_rise", CLOCK, "rise", 3, "Q_N", "rise", vdd)
-    pins = {"capture1": CLOCK, "clock_fall": CLOCK, "clock_rise": CLOCK, "idle": None,
-            "data_fall": DATA, "capture0": CLOCK, "clock_fall0": None, "data_rise": DATA}
+    measures += edge_measures("q_fall", CLOCK, "rise", count, "Q", "fall", vdd)
+    measures += edge_measures("qn_rise", CLOCK, "rise", count, "Q_N", "rise", vdd)
     for name, (start, length) in plan.items():
-        measures += window_measures(name, start, start + length, vdd, pins[name])
+        measures += window_measures(name, start, start + length, vdd, WINDOW_PINS[name])
     measures += [f"meas tran before_quiet avg i(vdd) from={first - run.spacing!r} to={first!r}",
                  f"meas tran q_one find v(Q) at={at['clock_fall']!r}",
-                 f"meas tran q_zero find v(Q) at={at['clock_fall0']!r}"]
-    return deck(run, sources, stop, measures, models, time_step(run, clock_slew)), plan
+                 f"meas tran q_zero find v(Q) at={sum(plan['capture0'])!r}"]
+    return deck(run, sources, stop, measures, models, time_step(run, clock_slew), marks), plan
 
 
-CAPTURE_VALUES = tuple(f"{name}_{kind}" for name in ("q_rise", "qn_fall", "q_fall", "qn_rise")
-                       for kind in ("delay", "slew")) + tuple(
-    f"{window}_{kind}" for window in CAPTURE_WINDOWS for kind in ("supply", "quiet")) + (
-    "capture1_charge", "clock_fall_charge", "clock_rise_charge", "data_fall_charge",
-    "capture0_charge", "data_rise_charge", "before_quiet", "q_one", "q_zero")
+CAPTURE_SLEWS = ("q_rise_slew", "qn_fall_slew", "q_fall_slew", "qn_rise_slew")
+
+
+def capture_values(plan):
+    return tuple(f"{name}_{kind}" for name in ("q_rise", "qn_fall", "q_fall", "qn_rise")
+                 for kind in ("delay", "slew")) + tuple(
+        f"{window}_{kind}" for window in plan for kind in ("supply", "quiet")) + tuple(
+        f"{window}_charge" for window in plan if WINDOW_PINS[window]) + ("before_quiet", "q_one", "q_zero")
 
 
 def checked_edges(run, values, levels, edges, what):
@@ -242,23 +260,26 @@ def event_energy(values, window, previous, length, delay, vdd, load_charge):
 
 
 def capture_figures(run, values, plan, clock_slew):
+    """Edges and energies of the capture deck, and the pins' capacitance where its plan holds them."""
     vdd, load = run.corner.vdd, run.load * 1e-12
     figures = checked_edges(run, values, (("q_one", 1), ("q_zero", 0)),
                             ("q_rise", "qn_fall", "q_fall", "qn_rise"), f"clock slew {clock_slew:g} ns")
     clock = run.ramp(clock_slew)
-    previous = {"capture1": "before", "clock_fall": "capture1", "clock_rise": "clock_fall",
-                "data_fall": "idle", "capture0": "data_fall", "data_rise": "clock_fall0"}
+    order = ["before", *plan]
     crossing = {"capture1": clock / 2 + values["q_rise_delay"],
                 "capture0": clock / 2 + values["q_fall_delay"]}
-    for window, before in previous.items():
+    for before, window in zip(order, order[1:]):
+        if window in ("idle", "clock_fall0"):
+            continue
         # one output rises at each capture, and its load's charge is not the cell's
         charge = load * vdd if window in crossing else 0.0
         figures[f"{window}_energy"] = event_energy(values, window, before, plan[window][1],
                                                    crossing.get(window, clock / 2), vdd, charge)
-    figures["clock_rise_capacitance"] = -values["clock_rise_charge"] / vdd
     figures["clock_fall_capacitance"] = values["clock_fall_charge"] / vdd
-    figures["data_rise_capacitance"] = -values["data_rise_charge"] / vdd
     figures["data_fall_capacitance"] = values["data_fall_charge"] / vdd
+    if "data_rise" in plan:
+        figures["clock_rise_capacitance"] = -values["clock_rise_charge"] / vdd
+        figures["data_rise_capacitance"] = -values["data_rise_charge"] / vdd
     return figures
 
 
@@ -266,15 +287,18 @@ def capture_figures(run, values, plan, clock_slew):
 CLEAR_SIDES = ((0, 0), (0, 1), (1, 0), (1, 1))
 
 
-def clear_deck(run, clear_slew, models, side=(0, 1)):
-    """Capture 1, set CLK and D to side, then RESET_B falls (Q falls, Q_N rises) and rises again."""
+def clear_deck(run, clear_slew, models, side=(0, 1), marks=(), pins=True):
+    """Capture 1, set CLK and D to side, then RESET_B falls (Q falls, Q_N rises) and, with pins, rises again.
+
+    The release gives RESET_B's rise capacitance and energy, which are read at one point only.
+    """
     vdd = run.corner.vdd
     clock, data = side
     clear, quiet = run.ramp(clear_slew), run.ramp(run.quiet_slew)
     setting = ("capture1",) + (("clock_fall",) if not clock else ()) + (("data_fall",) if not data else ())
     plan = windows(run, setting, quiet)
     start = sum(plan[setting[-1]])
-    for name in ("clear", "release"):
+    for name in ("clear", "release") if pins else ("clear",):
         plan[name] = (start, clear + quiet + (run.settle if name in MOVING else run.inner_settle))
         start = sum(plan[name])
     sources = Sources()
@@ -286,8 +310,9 @@ def clear_deck(run, clear_slew, models, side=(0, 1)):
     if not data:
         sources.edge(DATA, plan["data_fall"][0], 0, quiet)
     sources.edge(CLEAR, plan["clear"][0], 0, clear)
-    sources.edge(CLEAR, plan["release"][0], 1, clear)
-    stop = sum(plan["release"])
+    if pins:
+        sources.edge(CLEAR, plan["release"][0], 1, clear)
+    stop = start
     held = plan["clear"][0]
     measures = []
     measures += edge_measures("q_clear", CLEAR, "fall", 1, "Q", "fall", vdd)
@@ -295,15 +320,19 @@ def clear_deck(run, clear_slew, models, side=(0, 1)):
     measures += [f"meas tran held_quiet avg i(vdd) from={held - plan[setting[-1]][1] / 4!r} to={held!r}",
                  f"meas tran q_held find v(Q) at={held!r}",
                  f"meas tran q_cleared find v(Q) at={stop!r}"]
-    for name in ("clear", "release"):
+    for name in ("clear", "release") if pins else ("clear",):
         start, length = plan[name]
         measures += window_measures(name, start, start + length, vdd, CLEAR)
-    return deck(run, sources, stop, measures, models, time_step(run, clear_slew)), plan
+    return deck(run, sources, stop, measures, models, time_step(run, clear_slew), marks), plan
 
 
-CLEAR_VALUES = ("q_clear_delay", "q_clear_slew", "qn_clear_delay", "qn_clear_slew", "held_quiet",
-                "q_held", "q_cleared", "clear_supply", "clear_quiet", "clear_charge",
-                "release_supply", "release_quiet", "release_charge")
+CLEAR_SLEWS = ("q_clear_slew", "qn_clear_slew")
+
+
+def clear_values(plan):
+    return ("q_clear_delay", "q_clear_slew", "qn_clear_delay", "qn_clear_slew", "held_quiet", "q_held",
+            "q_cleared") + tuple(f"{window}_{kind}" for window in ("clear", "release") if window in plan
+                                 for kind in ("supply", "quiet", "charge"))
 
 
 def clear_figures(run, values, plan, clear_slew):
@@ -313,10 +342,11 @@ def clear_figures(run, values, plan, clear_slew):
     ramp = run.ramp(clear_slew)
     figures["clear_energy"] = event_energy(values, "clear", "held", plan["clear"][1],
                                            ramp / 2 + values["q_clear_delay"], vdd, load * vdd)
-    figures["release_energy"] = event_energy(values, "release", "clear", plan["release"][1], ramp / 2,
-                                             vdd, 0.0)
     figures["clear_fall_capacitance"] = values["clear_charge"] / vdd
-    figures["clear_rise_capacitance"] = -values["release_charge"] / vdd
+    if "release" in plan:
+        figures["release_energy"] = event_energy(values, "release", "clear", plan["release"][1], ramp / 2,
+                                                 vdd, 0.0)
+        figures["clear_rise_capacitance"] = -values["release_charge"] / vdd
     return figures
 
 
@@ -501,94 +531,127 @@ class Search:
     clock_slew: float   # ns
     pin_slew: float     # ns, of the constrained pin
     reference: float    # clock-to-Q of the edge the kind watches, s
+    floor: float = SEARCH_STEP
 
     def name(self, run):
         return (f"{run.cell} {self.kind.name} at {run.corner.name}, clock slew {self.clock_slew:g} ns, "
                 f"{self.kind.pin} slew {self.pin_slew:g} ns")
 
 
-def cycle_length(run, search):
-    clock, pin = run.ramp(search.clock_slew), run.ramp(search.pin_slew)
-    half = clock + pin + REACH * run.scale + run.settle
-    return half, 4 * half
-
-
 def reach(run, search):
-    """Margins scanned run from -reach to +reach; pulse widths from about the pin's ramp to 2 reach more."""
+    """Margins run from -reach to +reach; pulse widths from about the pin's ramp to 2 reach more."""
     return (run.ramp(search.clock_slew) + run.ramp(search.pin_slew)) / 2 + REACH * run.scale
 
 
-def add_cycle(sources, run, search, start, margin):
-    """Events of one cycle from start; returns the test edge's 50 % time and the cycle's end."""
+# Stored Q, then CLK, D and RESET_B, just before the test events of each kind.
+# hold_rise has D at the 0 it must capture, pulse_clock_low a 1 taken in while
+# the high clock shuts the master.
+START = {
+    "setup_rise": (0, 0, 0, 1),
+    "setup_fall": (1, 0, 1, 1),
+    "hold_rise": (1, 0, 0, 1),
+    "hold_fall": (0, 0, 1, 1),
+    "recovery": (0, 0, 1, 0),
+    "removal": (0, 0, 1, 0),
+    "pulse_clock_high": (0, 0, 1, 1),
+    "pulse_clock_low": (0, 1, 1, 1),
+    "pulse_clear_low": (1, 0, 1, 1),
+}
+
+
+def prepare(sources, run, search, start, first):
+    """Edges that force the kind's starting state from start; returns when they have settled.
+
+    A stored 0 comes from RESET_B, a stored 1 from a capture. Q after a test is
+    not known, so every cycle but a deck's first forces it again; the first
+    starts from power-up, where every pin is low and RESET_B has cleared Q.
+    """
+    stored, clock, data, clear = START[search.kind.name]
+    quiet = run.ramp(run.quiet_slew)
+    ramps = {CLOCK: min(quiet, run.ramp(search.clock_slew)), DATA: quiet, CLEAR: quiet}
+    ramps[search.kind.pin] = min(quiet, ramps[search.kind.pin], run.ramp(search.pin_slew))
+    t = start
+
+    def move(pin, level, settle):
+        nonlocal t
+        if sources.level(pin) != level:
+            sources.edge(pin, t, level, ramps[pin])
+            t += ramps[pin] + settle
+
+    move(CLOCK, 0, run.inner_settle)
+    if stored:
+        move(CLEAR, 1, run.inner_settle)
+        move(DATA, 1, run.inner_settle)
+        sources.edge(CLOCK, t, 1, ramps[CLOCK])
+        t += ramps[CLOCK] + run.settle
+        move(CLOCK, 0, run.inner_settle)
+    elif not first:
+        move(CLEAR, 0, run.settle)
+    if clock:
+        move(DATA, stored, run.inner_settle)
+        move(CLEAR, 1, run.inner_settle)
+        move(CLOCK, 1, run.settle)
+    move(DATA, data, run.inner_settle)
+    move(CLEAR, clear, run.inner_settle)
+    return t
+
+
+def add_cycle(sources, run, search, start, margin, room, first=False):
+    """Events of one cycle from start; returns the test edge's 50 % time and the cycle's end.
+
+    room is the largest margin of the deck, so that every cycle of a deck
+    has the same shape.
+    """
     kind = search.kind
-    half, length = cycle_length(run, search)
     clock, pin = run.ramp(search.clock_slew), run.ramp(search.pin_slew)
-    test = start + 2 * half
-    crossing = test + clock / 2
-    if kind.name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"):
-        before = {"setup_rise": 0, "setup_fall": 1, "hold_rise": 1, "hold_fall": 0}[kind.name]
-        sources.edge(CLOCK, start, 1, clock)
-        sources.edge(CLOCK, start + half, 0, clock)
-        if kind.name.startswith("setup"):
-            sources.edge(DATA, crossing - margin - pin / 2, 1 - before, pin)
-        else:
-            # The data takes the value to capture as soon as the first capture is
-            # over, while the high clock shuts the master, then leaves it margin
-            # after the test edge.
-            sources.edge(DATA, start + clock, 1 - before, pin)
-            sources.edge(DATA, crossing + margin - pin / 2, before, pin)
+    ready = prepare(sources, run, search, start, first)
+    # the earliest edge of the pin comes room before the clock's crossing
+    lead = max(0.0, room + pin / 2 - clock / 2)
+    after = max(PUSH_OUT * search.reference, room + pin / 2) + run.settle
+    if kind.name in ("setup_rise", "setup_fall", "recovery"):
+        test = ready + lead
+        crossing = test + clock / 2
+        level = 0 if kind.name == "setup_fall" else 1
+        sources.edge(kind.pin, crossing - margin - pin / 2, level, pin)
         sources.edge(CLOCK, test, 1, clock)
-        sources.edge(CLOCK, test + half, 0, clock)
-        if kind.name.startswith("setup"):
-            sources.edge(DATA, test + half, before, pin)
-    elif kind.name in ("recovery", "removal"):
-        sources.edge(CLEAR, start, 0, pin)
-        sources.edge(CLEAR, crossing + (-margin if kind.name == "recovery" else margin) - pin / 2, 1, pin)
+    elif kind.name in ("hold_rise", "hold_fall", "removal"):
+        test = ready + lead
+        crossing = test + clock / 2
+        level = 0 if kind.name == "hold_fall" else 1
         sources.edge(CLOCK, test, 1, clock)
-        sources.edge(CLOCK, test + half, 0, clock)
+        sources.edge(kind.pin, crossing + margin - pin / 2, level, pin)
     elif kind.name == "pulse_clock_high":
-        # a 0 is captured first, then a 1 is taken by a short high pulse
-        sources.edge(CLOCK, start, 1, clock)
-        sources.edge(CLOCK, start + half, 0, clock)
-        sources.edge(DATA, start + 1.5 * half, 1, pin)
+        test = ready
+        crossing = test + clock / 2
         sources.edge(CLOCK, test, 1, clock)
         sources.edge(CLOCK, test + margin, 0, clock)
-        sources.edge(DATA, test + half, 0, pin)
     elif kind.name == "pulse_clock_low":
-        # a 0 is captured, D rises while the master is shut, and a short low pulse lets it in
-        sources.edge(CLOCK, start, 1, clock)
-        sources.edge(DATA, start + half, 1, pin)
+        test = ready + room
+        crossing = test + clock / 2
         sources.edge(CLOCK, test - margin, 0, clock)
         sources.edge(CLOCK, test, 1, clock)
-        sources.edge(CLOCK, test + half, 0, clock)
-        sources.edge(DATA, test + 1.5 * half, 0, pin)
+        after = PUSH_OUT * search.reference + run.settle
     elif kind.name == "pulse_clear_low":
-        # a 1 is captured, then RESET_B falls for the pulse
-        sources.edge(CLOCK, start, 1, clock)
-        sources.edge(CLOCK, start + half, 0, clock)
+        test = ready
+        crossing = test + pin / 2
         sources.edge(CLEAR, test, 0, pin)
         sources.edge(CLEAR, test + margin, 1, pin)
-        crossing = test + pin / 2
     else:
         raise CharacteriseError(f"unknown constraint kind {kind.name}")
-    return crossing, start + length
+    return crossing, crossing + after
 
 
-def constraint_deck(run, search, margins, models, coarser=1):
+def constraint_deck(run, search, margins, models):
     """One cycle for each margin; each prints whether the flip-flop met it."""
     sources = Sources()
-    # D starts where each cycle's first capture wants it
-    if search.kind.name in ("setup_fall", "hold_rise", "recovery", "removal", "pulse_clear_low"):
-        sources.edge(DATA, run.spacing / 2, 1, run.ramp(search.pin_slew))
-    if search.kind.name not in ("recovery", "removal"):
-        sources.edge(CLEAR, run.spacing / 2, 1, run.ramp(search.pin_slew))
-    start = run.spacing + run.ramp(search.pin_slew)
+    start = run.spacing
+    room = max(abs(margin) for margin in margins)
     measures = []
     for number, margin in enumerate(margins):
-        crossing, end = add_cycle(sources, run, search, start, margin)
+        crossing, end = add_cycle(sources, run, search, start, margin, room, first=number == 0)
         measures += cycle_measures(run, search, number, crossing, end)
         start = end
-    step = coarser * time_step(run, search.clock_slew, search.pin_slew)
+    step = time_step(run, search.clock_slew, search.pin_slew, floor=search.floor)
     return deck(run, sources, start, measures, models, step)
 
 
@@ -622,57 +685,54 @@ def verdicts(run, search, values, count):
     return found
 
 
-def margins_of(run, search):
-    span = reach(run, search)
+def search_range(run, search, share=1.0):
+    """Margins from -reach to +reach; pulse widths from a little over the pin's ramp to 2 reach more.
+
+    share narrows the range about its middle, or about its least width for a pulse.
+    """
+    span = share * reach(run, search)
     # the narrowest pulse is a triangle a little wider than its ramp
     ramp = 1.05 * run.ramp(search.pin_slew)
-    return spread(*((ramp, ramp + 2 * span) if search.kind.pulse else (-span, span)))
-
-
-def spread(low, high):
-    return [round(low + (high - low) * k / (SCAN_OFFSETS - 1), 15) for k in range(SCAN_OFFSETS)]
-
-
-def bracket(margins, met, name):
-    """(failing, passing) margins around the last failure; every larger margin passes."""
-    failed = [k for k, ok in enumerate(met) if not ok]
-    if not failed:
-        raise CharacteriseError(f"{name}: the flip-flop meets even the smallest margin "
-                                f"{margins[0] * 1e12:.4g} ps, so the scan holds no bound")
-    last = failed[-1]
-    if last == len(margins) - 1:
-        raise CharacteriseError(f"{name}: the flip-flop fails even the largest margin "
-                                f"{margins[-1] * 1e12:.4g} ps")
-    return margins[last], margins[last + 1]
+    return (ramp, ramp + 2 * span) if search.kind.pulse else (-span, span)
 
 
 def search_constraint(run, search, models, simulate):
-    """The least margin met, to within the last scan's spacing over 2 ** BISECTIONS.
+    """The least margin met, within the full range over 2 ** (HALVINGS + 1).
 
-    simulate(deck, values) runs one deck and returns its values. The result
-    is the passing end of the last bracket, so it never claims less margin
-    than the flip-flop needs.
+    simulate(deck, values) runs one deck and returns its values. Each deck
+    holds one margin, halving the bracket. An end of the range that no deck
+    has tried is tried last: the least margin must fail and the greatest must
+    pass, or the narrow range gives way to the full one. The result is the
+    passing end of the last bracket, so it never claims less margin than the
+    flip-flop needs.
     """
     name = search.name(run)
-    margins = margins_of(run, search)
-    for scan in range(SCANS):
-        values = simulate(constraint_deck(run, search, margins, models, SCAN_COARSER),
-                          constraint_values(search, len(margins)))
-        low, high = bracket(margins, verdicts(run, search, values, len(margins)), name)
-        margins = spread(low, high)
-    for _ in range(BISECTIONS):
-        middle = round((low + high) / 2, 15)
-        values = simulate(constraint_deck(run, search, [middle], models), constraint_values(search, 1))
-        if verdicts(run, search, values, 1)[0]:
-            high = middle
-        else:
-            low = middle
-    return high
 
+    def met(margin):
+        values = simulate(constraint_deck(run, search, [margin], models), constraint_values(search, 1))
+        return verdicts(run, search, values, 1)[0]
+
+    for share, halvings in ((NARROW, HALVINGS), (1.0, HALVINGS + 1)):
+        least, greatest = (round(end, 15) for end in search_range(run, search, share))
+        low, high = least, greatest
+        for _ in range(halvings):
+            middle = round((low + high) / 2, 15)
+            if met(middle):
+                high = middle
+            else:
+                low = middle
+        if high == greatest and not met(greatest):
+            missed = f"fails even the largest margin {greatest * 1e12:.4g} ps"
+        elif low == least and met(least):
+            missed = f"meets even the smallest margin {least * 1e12:.4g} ps, so the range holds no bound"
+        else:
+            return high
+    raise CharacteriseError(f"{name}: the flip-flop {missed}")
 
 
 # JOBS
-# Each runs in a worker of the characteriser's pool, in the worker's own folder.
+# Each runs in a worker of the characteriser's pool, in the worker's own folder,
+# and returns its figures with the number of ngspice runs it took.
 
 def simulate(deck_text, names, folder, what):
     try:
@@ -681,28 +741,61 @@ def simulate(deck_text, names, folder, what):
         raise CharacteriseError(f"{what}: {error}") from None
 
 
-def capture_job(run, clock_slew, models, folder):
-    text, plan = capture_deck(run, clock_slew, models)
-    values = simulate(text, CAPTURE_VALUES, folder, f"{run.describe()}, clock slew {clock_slew:g} ns")
-    return capture_figures(run, values, plan, clock_slew)
+def capture_run(simulate_deck, run, clock_slew, models, pins=True):
+    """Capture figures at one point, its output edges sampled finely enough."""
+    what = f"{run.describe()}, clock slew {clock_slew:g} ns"
+    _, plan = capture_deck(run, clock_slew, models, pins=pins)
+    try:
+        output = sampled_run(simulate_deck,
+                             lambda marks: capture_deck(run, clock_slew, models, marks, pins)[0],
+                             CAPTURE_SLEWS, time_step(run, clock_slew), what)
+        return capture_figures(run, parse_values(output, capture_values(plan)), plan, clock_slew)
+    except SimulationError as error:
+        raise CharacteriseError(f"{what}: {error}") from None
 
 
-def clear_job(run, clear_slew, models, side, folder):
-    text, plan = clear_deck(run, clear_slew, models, side)
-    values = simulate(text, CLEAR_VALUES, folder,
-                      f"{run.describe()}, RESET_B slew {clear_slew:g} ns, CLK={side[0]} D={side[1]}")
-    return clear_figures(run, values, plan, clear_slew)
+def clear_run(simulate_deck, run, clear_slew, side, models, pins=True):
+    """Clear figures at one point and side state, its output edges sampled finely enough."""
+    what = f"{run.describe()}, RESET_B slew {clear_slew:g} ns, CLK={side[0]} D={side[1]}"
+    _, plan = clear_deck(run, clear_slew, models, side, pins=pins)
+    try:
+        output = sampled_run(simulate_deck,
+                             lambda marks: clear_deck(run, clear_slew, models, side, marks, pins)[0],
+                             CLEAR_SLEWS, time_step(run, clear_slew), what)
+        return clear_figures(run, parse_values(output, clear_values(plan)), plan, clear_slew)
+    except SimulationError as error:
+        raise CharacteriseError(f"{what}: {error}") from None
+
+
+def row_job(runs, slew, pins_at, models, folder):
+    """Capture and clear figures at one slew and every load, in one session.
+
+    runs holds one Run a load; the decks at load index pins_at, if any, also
+    give the input pins' capacitance and energy. Keys are ("capture", load
+    index) and ("clear", load index, side).
+    """
+    found = {}
+    with Runs(folder) as simulate_deck:
+        for j, run in enumerate(runs):
+            found["capture", j] = capture_run(simulate_deck, run, slew, models, j == pins_at)
+            for side in CLEAR_SIDES:
+                found["clear", j, side] = clear_run(simulate_deck, run, slew, side, models, j == pins_at)
+        return found, simulate_deck.count
 
 
 def leakage_job(run, models, folder):
     values = simulate(leakage_deck(run, models), leakage_values(), folder, f"{run.describe()}, leakage")
-    return leakage_figures(run, values)
+    return leakage_figures(run, values), 1
 
 
 def constraint_job(run, search, models, folder):
-    try:
-        return search_constraint(run, search, models,
-                                 lambda text, names: simulate(text, names, folder, search.name(run)))
-    except CharacteriseError as error:
-        name = search.name(run)
-        raise CharacteriseError(str(error) if str(error).startswith(name) else f"{name}: {error}") from None
+    name = search.name(run)
+    with Runs(folder) as simulate_deck:
+        try:
+            value = search_constraint(run, search, models,
+                                      lambda text, names: parse_values(simulate_deck(text), names))
+        except SimulationError as error:
+            raise CharacteriseError(f"{name}: {error}") from None
+        except CharacteriseError as error:
+            raise CharacteriseError(str(error) if str(error).startswith(name) else f"{name}: {error}") from None
+        return value, simulate_deck.count

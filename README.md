@@ -32,6 +32,8 @@ the path it looked in.
 | `make check` | the test command: build, `signoff extract`, characterise, the routed block, pytest, print `signoff/pending`, `signoff run signoff/wilt.toml` |
 | `make characterise` | `build/lib/wilt_CORNER.lib` and `build/views/verilog/CELL.v` with its `specify` block |
 | `make views` | copies the built views and Liberty over `cells/`, for a commit |
+| `make liberty-change` | compares every value of `build/lib` with `cells/lib` at `LIBERTY_COMMIT` (default `HEAD`), into `doc/reports/liberty_change.txt` |
+| `make search-floor` | characterises wilt_dfrbp_1 with the searches' 25 ps floor and with 5 ps, and compares the two, into `doc/reports/search_floor.txt` (not in CI) |
 | `make block` | writes `build/block/block.v` with every row cell and places and routes it with OpenROAD into `build/block/routed.odb`, `.def` and `.gds` |
 | `make block-picture` | renders the routed block with KLayout to `build/block/routed.png` |
 | `make flipflop` | runs the flip-flop's function bench on its extracted netlist at 1.2 V and 0.35 V, into `doc/reports/flipflop_function.txt` |
