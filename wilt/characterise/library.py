@@ -326,9 +326,10 @@ def characterise(subjects, corners, workdir, jobs=None, log=print, search_step=s
 
     tasks, points = [], {}
 
-    def add(priority, job, args, key, owner):
+    def add(priority, job, args, key, owner, counted=False):
         heapq.heappush(tasks, Task(priority, next(counter), job, args, key, owner))
-        owners_open[owner] = owners_open.get(owner, 0) + 1
+        if not counted:
+            owners_open[owner] = owners_open.get(owner, 0) + 1
 
     counter = itertools.count()
     owners_open, owners = {}, {}
@@ -339,6 +340,8 @@ def characterise(subjects, corners, workdir, jobs=None, log=print, search_step=s
             owner = (corner.name, subject.name)
             owners[owner] = dict(planned=planned_runs(subject), done=0, cpu=0.0)
             table_grid, runs = register_runs(subject, ports, corner, scales[corner.name])
+            # the searches, added when their rows are done, are counted now
+            owners_open[owner] = len(searches_of(table_grid, {}))
             add(TABLES, sequential.leakage_job, (runs[table_grid.loads[0]], models, folder),
                 (*owner, "leakage"), owner)
             loads = [runs[load] for load in table_grid.loads]
@@ -402,7 +405,7 @@ def characterise(subjects, corners, workdir, jobs=None, log=print, search_step=s
                     for key, search in searches_of(table_grid, captures, clears, search_step):
                         add(SEARCHES, sequential.constraint_job,
                             (runs[table_grid.loads[0]], search, models, folder),
-                            (*owner, "constraint", *key), owner)
+                            (*owner, "constraint", *key), owner, counted=True)
     log(f"{sum(owner['done'] for owner in owners.values())} runs in {time.monotonic() - started:.0f} s "
         f"on {jobs} workers")
 
