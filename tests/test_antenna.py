@@ -1,10 +1,13 @@
+from pathlib import Path
+
 import pytest
 
 from wilt import catalogue
-from wilt.build import build_cell, build_stage_cell, compile_entry
+from wilt.build import compile_entry
 from wilt.checks import read_lef
 from wilt.logic.stages import compile_stages
 
+ROOT = Path(__file__).resolve().parents[1]
 FLIPFLOP = catalogue.DFRBP
 CELLS = [cell.name for cell in catalogue.CELLS] + [FLIPFLOP.name]
 # drawn gate length, Gat_a
@@ -12,12 +15,9 @@ GATE = 0.13
 
 
 @pytest.fixture(scope="module")
-def out(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    for entry in catalogue.CELLS:
-        build_cell(entry, out)
-    build_stage_cell(FLIPFLOP, out)
-    return out
+def out():
+    # the views that make library wrote, which make check builds before pytest
+    return ROOT / "build"
 
 
 def lef(out, cell):

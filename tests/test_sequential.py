@@ -405,7 +405,8 @@ def step_cases():
     from wilt.characterise.corners import grid
     models, slews = models_path(), grid(1.0).slews
     run = typical_run(grid(1.0).loads[0])
-    for slew in (slews[0], slews[-1]):
+    # the longest reference first, so that the two threads end together
+    for slew in (slews[-1], slews[0]):
         text, plan = sequential.capture_deck(run, slew, models, pins=False)
         edges = ("q_rise", "qn_fall", "q_fall", "qn_rise")
         yield (f"rising_edge at {slew:g} ns", edges,
