@@ -35,11 +35,11 @@ def models_path():
 
 
 # OUTPUT EDGES
-# The step of a table run is set before the run from its input edges. Every
-# output edge must then hold EDGE_STEPS timepoints between its 20 % and 80 %
-# crossings; where the step is too coarse for that, the run is repeated with
-# breakpoints (marks) across the edge. A coarse run overestimates a slew up to
-# threefold, so the marks go MARK_SHARE of the slew it measured apart.
+# The step of a table run is set before the run, and every output edge must
+# then hold EDGE_STEPS timepoints between its 20 % and 80 % crossings. Where
+# the step is too coarse for that, the run is repeated with breakpoints
+# (marks) across the edge. A coarse run overestimates a slew up to threefold,
+# so the marks go MARK_SHARE of the slew it measured apart.
 EDGE_STEPS = 3
 MARK_SHARE = 1 / 9
 MARK_REACH = 1.0
