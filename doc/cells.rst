@@ -208,18 +208,19 @@ The characteriser gives wilt_dfrbp_1 its Liberty at both locked corners
 (the note Characterisation says how). Clock-to-Q and RESET_B to Q are at a
 slew of 0.18 ns times the corner's scale and a load of 15 fF, the
 constraints at clock and D or RESET_B slews of 0.18 ns times the scale.
-The figures are from the run on 2026-12-20 whose libraries are committed.
+The figures are from the characterisation whose libraries are committed,
+with the benches of the characterisation note.
 
 =======================  ==============  ================
 Figure                   typ_1p20V_25C   slow_1p08V_125C
 =======================  ==============  ================
-CLK to Q, rise / fall    380 / 433 ps    620 / 708 ps
+CLK to Q, rise / fall    380 / 432 ps    620 / 708 ps
 RESET_B to Q, fall       194 ps          316 ps
-Setup, D rise / fall     90 / 61 ps      154 / 101 ps
-Hold, D rise / fall      -51 / 43 ps     -88 / 69 ps
-Recovery / removal       86 / -63 ps     147 / -111 ps
-CLK high / low pulse     171 / 157 ps    282 / 252 ps
-RESET_B low pulse        96 ps           154 ps
+Setup, D rise / fall     91 / 61 ps      155 / 102 ps
+Hold, D rise / fall      -53 / 41 ps     -90 / 70 ps
+Recovery / removal       84 / -64 ps     148 / -112 ps
+CLK high / low pulse     170 / 157 ps    281 / 249 ps
+RESET_B low pulse        94 ps           151 ps
 CLK / D / RESET_B        4.0 / 5.3 / 19.2 fF  3.9 / 5.1 / 18.5 fF
 Leakage, mean            1.01 nW         4.79 nW
 =======================  ==============  ================
@@ -234,7 +235,8 @@ Flip-flop beside the kit's
 ``make flipflop-study`` extracts sg13g2_dfrbp_1 with ``signoff extract``
 and characterises it with our tool beside wilt_dfrbp_1 at typ_1p20V_25C,
 at the same points. The table is its report of 2026-12-20, committed
-beside this note. Clock-to-Q is at a clock slew of 0.06 ns and 15 fF, setup
+beside this note, which the characteriser made before its present
+searches and step rule; ``make flipflop-study`` has not been run since. Clock-to-Q is at a clock slew of 0.06 ns and 15 fF, setup
 and hold at clock and D slews of 0.18 ns, leakage is the mean of the 12
 states, and the energy is one capture of 1 and one of 0.
 

@@ -40,8 +40,9 @@ sit on ideal sources at a rail, and the load is a capacitor to ground.
   ngspice process in pipe mode, which reads the kit's models once. Each run
   sets every PWL source and load capacitor of its deck with ``alter``, runs
   its control commands and destroys its vectors, so no run reads another's
-  settings. ``tests/test_ngspice.py`` holds two points run in one process
-  to the same points run alone, within one part in a million.
+  settings. ``tests/test_ngspice.py`` holds the delays and slews of two
+  points run in one process to those of the same points run alone, within
+  one part in a million.
 - Each ngspice process has one thread. The tables go through a process
   pool with one worker for each core the process may use, and each worker
   keeps its own folder under ``build/characterise/CORNER/``. The
@@ -148,8 +149,9 @@ Internal energy        each capture's energy split evenly between Q and Q_N, lik
   and RESET_B go to their starting levels. Then come the test edges, and
   the cycle ends when Q has had 1.1 times the reference delay and the
   settling time. In a throwaway run of the 57 searches at typ_1p20V_25C,
-  a cycle of four equal halves, each with room for the whole range, took
-  1.8 times the CPU and gave values within one last step of these.
+  with an earlier form of this search, a cycle of four equal halves, each
+  with room for the whole range, took 1.8 times the CPU of this cycle and
+  gave values within one last step of it.
 - The leakage of a transient's tail is wrong here. The nets between series
   devices of the hold gates settle through leakage alone, in microseconds,
   so an average 1 ns after an edge read 50 to 130 nW against about 1 nW
@@ -169,9 +171,9 @@ Internal energy        each capture's energy split evenly between Q and Q_N, lik
 - The step of a search is 25 ps times the corner's scale, or a fiftieth of
   the sharpest edge under test where that is longer. ``make search-floor``
   characterises the flip-flop with this floor and with 5 ps and compares
-  the two in ``doc/reports/search_floor.txt``. With the 5 ps floor the
-  flip-flop took 1,013 CPU-s at typ_1p20V_25C against 518 (two cores each,
-  while other runs shared the machine). Of its 114 constraints and pulse
+  the two in ``doc/reports/search_floor.txt``. In that run on eight
+  workers, the flip-flop took 918 CPU-s at typ_1p20V_25C with the 5 ps
+  floor against 493 with 25 ps. Of its 114 constraints and pulse
   widths, 108 stayed within one last step of the earlier search or 2 ps,
   and the other six moved by two to three of their own last steps, at most
   7.3 ps.
