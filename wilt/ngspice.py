@@ -19,12 +19,18 @@ def kit_environment():
     return dict(os.environ, PDK_ROOT=str(tech.PDK_ROOT), PDK=tech.KIT, OMP_NUM_THREADS="1")
 
 
-def run_deck(deck, folder, name="bench.sp"):
-    """Run one deck in batch mode in its own folder, beside the kit's .spiceinit."""
+def deck_folder(folder, name, text):
+    """The folder with the deck written in it, beside the kit's .spiceinit."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / name).write_text(deck)
+    (folder / name).write_text(text)
     shutil.copyfile(tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    return folder
+
+
+def run_deck(deck, folder, name="bench.sp"):
+    """Run one deck in batch mode in its own folder, beside the kit's .spiceinit."""
+    folder = deck_folder(folder, name, deck)
     try:
         result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=kit_environment(),
                                 capture_output=True, text=True)
@@ -92,11 +98,8 @@ class Session:
     """
 
     def __init__(self, deck, folder, name="circuit.sp"):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
         circuit, _, _, self.shape = deck_parts(deck)
-        (self.folder / name).write_text("\n".join(circuit))
-        shutil.copyfile(tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", self.folder / ".spiceinit")
+        self.folder = deck_folder(folder, name, "\n".join(circuit))
         self.log = open(self.folder / "ngspice.log", "w")
         self.batches = 0
         self.runs = 0
