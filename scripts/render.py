@@ -1,4 +1,4 @@
-# klayout -zz -r scripts/render.py -rd gds=FILE -rd png=FILE
+# klayout -zz -r scripts/render.py -rd gds=FILE -rd png=FILE [-rd box=X0,Y0,X1,Y1 -rd size=W,H]
 import pya
 
 COLOURS = {
@@ -25,5 +25,10 @@ for (layer, datatype), colour in COLOURS.items():
         node.dither_pattern = 1
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
-view.zoom_fit()
-view.save_image(png, 900, 1200)
+if globals().get("box"):
+    x0, y0, x1, y1 = (float(v) for v in box.split(","))
+    view.zoom_box(pya.DBox(x0, y0, x1, y1))
+else:
+    view.zoom_fit()
+width, height = (int(v) for v in globals().get("size", "900,1200").split(","))
+view.save_image(png, width, height)

@@ -1,0 +1,335 @@
+from collections import defaultdict
+from pathlib import Path
+
+import pytest
+
+from wilt.route import RouteError
+from wilt.route.channel import TRACK_GAP, Terminal, route_channel
+from wilt import tech
+from wilt.route.draw import COLUMN, HEIGHT, route_structure
+from wilt.route.library import Cell, Pin, read_lef, read_library
+from wilt.route.netlist import Instance, Port, Structure, check, write_spice
+from wilt.structures.chain import chain
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+# CHECKS OF A ROUTE
+
+def tracks_at(route, net, column):
+    found = {s.track for s in route.segments if s.net == net and column in (s.start, s.end)}
+    return found
+
+
+def assert_ordered(route, terminals):
+    """The top branch of each column stops above the bottom branch."""
+    top = {t.column: t.net for t in terminals if t.side == "top"}
+    bottom = {t.column: t.net for t in terminals if t.side == "bottom"}
+    for column, upper in top.items():
+        lower = bottom.get(column)
+        if lower is None or lower == upper:
+            continue
+        assert min(tracks_at(route, upper, column)) > max(tracks_at(route, lower, column)), column
+
+
+def assert_spaced(route):
+    by_track = defaultdict(list)
+    for s in route.segments:
+        by_track[s.track].append(s)
+    for track, found in by_track.items():
+        for a in found:
+            for b in found:
+                if a is not b and a.net != b.net:
+                    assert a.start >= b.end + TRACK_GAP or b.start >= a.end + TRACK_GAP, (a, b)
+
+
+def assert_connected(route, terminals):
+    """Each net's trunks join through its branches and doglegs into one piece."""
+    for net in {t.net for t in terminals}:
+        columns = {t.column for t in terminals if t.net == net}
+        pieces = [s for s in route.segments if s.net == net]
+        if not pieces:
+            assert len(columns) == 1, net
+            continue
+        owner = {}
+
+        def find(point):
+            while owner.setdefault(point, point) != point:
+                point = owner[point]
+            return point
+
+        def join(a, b):
+            owner[find(a)] = find(b)
+
+        for s in pieces:
+            join((s.start, s.track), (s.end, s.track))
+        joints = columns | {j.column for j in route.jogs if j.net == net}
+        for column in joints:
+            points = [(c, t) for s in pieces for c, t in ((s.start, s.track), (s.end, s.track)) if c == column]
+            for point in points[1:]:
+                join(points[0], point)
+        ends = [(c, t) for s in pieces for c, t in ((s.start, s.track), (s.end, s.track))]
+        assert len({find(point) for point in ends}) == 1, net
+        assert columns <= {c for c, _ in ends}, net
+
+
+def check_route(terminals, tracks=None):
+    route = route_channel(terminals, tracks)
+    assert_ordered(route, terminals)
+    assert_spaced(route)
+    assert_connected(route, terminals)
+    return route
+
+
+# PACKING
+
+def overlapping(count):
+    """count nets over the same span, each needing its own track."""
+    terminals = []
+    for k in range(count):
+        terminals += [Terminal(f"n{k}", 2 * k, "bottom"), Terminal(f"n{k}", 2 * count + 2 * k, "bottom")]
+    return terminals
+
+
+def test_left_edge_fills_exactly_the_tracks_given():
+    route = check_route(overlapping(4), tracks=4)
+    assert route.tracks == 4
+
+
+def test_one_net_past_the_tracks_given_is_refused_by_name():
+    with pytest.raises(RouteError, match=r"net n\d can't be completed in 4 tracks"):
+        route_channel(overlapping(5), tracks=4)
+
+
+@pytest.mark.parametrize("gap, tracks", [(TRACK_GAP, 1), (TRACK_GAP - 1, 2)])
+def test_two_nets_share_a_track_only_a_full_gap_apart(gap, tracks):
+    terminals = [Terminal("a", 0, "bottom"), Terminal("a", 5, "bottom"),
+                 Terminal("b", 5 + gap, "bottom"), Terminal("b", 9 + gap, "bottom")]
+    assert check_route(terminals).tracks == tracks
+
+
+# VERTICAL CONSTRAINTS
+
+OPPOSITE = [Terminal("a", 0, "top"), Terminal("a", 6, "bottom"),
+            Terminal("b", 3, "top"), Terminal("b", 0, "bottom")]
+
+
+@pytest.mark.parametrize("terminals", [OPPOSITE, list(reversed(OPPOSITE))])
+def test_branches_from_opposite_sides_of_a_column_are_ordered_in_either_input_order(terminals):
+    route = check_route(terminals)
+    assert min(tracks_at(route, "a", 0)) > max(tracks_at(route, "b", 0))
+
+
+CYCLE = [Terminal("a", 0, "top"), Terminal("b", 0, "bottom"),
+         Terminal("b", 4, "top"), Terminal("a", 4, "bottom")]
+
+
+def test_a_constraint_cycle_routes_with_a_dogleg():
+    route = check_route(CYCLE)
+    assert len(route.jogs) == 1
+    assert 0 < route.jogs[0].column < 4
+
+
+def test_a_cycle_with_no_free_column_is_refused_by_name():
+    tight = [Terminal("a", 0, "top"), Terminal("b", 0, "bottom"),
+             Terminal("b", 1, "top"), Terminal("a", 1, "bottom")]
+    with pytest.raises(RouteError, match="net a can't be completed.*cycle"):
+        route_channel(tight)
+
+
+def test_a_net_crossing_in_one_column_has_no_trunk():
+    route = check_route([Terminal("a", 3, "top"), Terminal("a", 3, "bottom"),
+                         Terminal("b", 1, "bottom"), Terminal("b", 5, "bottom")])
+    assert [s.net for s in route.segments] == ["b"]
+    assert {b.track for b in route.branches if b.net == "a"} == {0}
+
+
+# REFUSALS
+
+def test_a_net_with_one_pin_is_refused():
+    with pytest.raises(RouteError, match="net a has one pin"):
+        route_channel([Terminal("a", 0, "top"), Terminal("b", 1, "top"), Terminal("b", 4, "top")])
+
+
+def test_two_nets_on_one_pin_column_are_refused():
+    with pytest.raises(RouteError, match="column 2 top holds nets a and b"):
+        route_channel([Terminal("a", 2, "top"), Terminal("a", 5, "top"),
+                       Terminal("b", 2, "top"), Terminal("b", 7, "top")])
+
+
+# STRUCTURES
+
+def cell(name="gate", offset=0.0):
+    pins = {"A": Pin("A", "INPUT", (0.14 + offset, 1.525, 0.34 + offset, 2.255)),
+            "Y": Pin("Y", "OUTPUT", (1.10, 1.525, 1.30, 2.255))}
+    return Cell(name, 1.92, 3.78, ("A", "Y", "VDD", "VSS"), pins)
+
+
+def pair(rows=2):
+    instances = [Instance("first", "gate"), Instance("second", "gate")]
+    layout = [instances[:1], instances[1:]] if rows == 2 else [instances]
+    return Structure("pair", layout, {"A": ["first.A"], "middle": ["first.Y", "second.A"], "Y": ["second.Y"]},
+                     [Port("A"), Port("Y", "right")])
+
+
+def test_a_pin_off_its_column_is_refused_by_name():
+    with pytest.raises(RouteError, match=r"pin first\.A at x = 0\.300 um is off the 0\.48 um column grid"):
+        route_structure(pair(), {"gate": cell(offset=0.06)})
+
+
+def test_a_pin_on_its_column_routes():
+    routed = route_structure(pair(), {"gate": cell()})
+    assert routed.nets == ["A", "Y", "middle"]
+
+
+def test_an_instance_not_in_the_library_is_refused():
+    with pytest.raises(RouteError, match="instance first is a gate, which is not in the library"):
+        check(pair(), {"other": cell("other")})
+
+
+def test_an_unknown_pin_is_refused():
+    structure = pair()
+    structure.nets["middle"] = ["first.Y", "second.B"]
+    with pytest.raises(RouteError, match=r"names second\.B, and gate has no signal pin B"):
+        check(structure, {"gate": cell()})
+
+
+def test_a_floating_input_is_refused():
+    structure = pair()
+    del structure.nets["A"]
+    structure.ports = [Port("Y", "right")]
+    with pytest.raises(RouteError, match=r"input first\.A is on no net"):
+        check(structure, {"gate": cell()})
+
+
+def test_a_one_pin_net_in_a_structure_is_refused():
+    structure = pair()
+    structure.nets["middle"] = ["first.Y"]
+    structure.nets["z"] = ["second.A"]
+    with pytest.raises(RouteError, match=r"net middle has one pin \(first\.Y\)"):
+        check(structure, {"gate": cell()})
+
+
+def test_nets_that_differ_only_in_case_are_refused():
+    structure = pair()
+    structure.nets["a"] = structure.nets.pop("middle")
+    with pytest.raises(RouteError, match="nets A and a differ only in case"):
+        check(structure, {"gate": cell()})
+
+
+def test_three_rows_are_refused():
+    structure = pair()
+    structure.rows.append([])
+    with pytest.raises(RouteError, match="3 rows"):
+        route_structure(structure, {"gate": cell()})
+
+
+def test_a_single_row_routes_above_itself():
+    routed = route_structure(pair(rows=1), {"gate": cell()})
+    assert routed.tracks >= 1 and {p.flipped for p in routed.placed} == {False}
+
+
+def test_a_branch_that_meets_other_metal2_of_its_cell_is_refused():
+    blocked = cell()
+    blocked = Cell("gate", blocked.width, blocked.height, blocked.ports, blocked.pins,
+                   metal2=((1.10, 2.60, 1.30, 3.00),))
+    with pytest.raises(RouteError, match=r"pin first\.Y: its branch meets gate's Metal2"):
+        route_structure(pair(), {"gate": blocked})
+
+
+def test_metal2_touching_its_own_pin_is_passed():
+    extended = cell()
+    extended = Cell("gate", extended.width, extended.height, extended.ports, extended.pins,
+                    metal2=((1.10, 2.255, 1.30, 2.665),))
+    assert route_structure(pair(), {"gate": extended}).nets == ["A", "Y", "middle"]
+
+
+def facing(ports):
+    instances = [Instance("first", "gate"), Instance("second", "gate")]
+    nets = {"x": ["first.Y", "first.A", "second.A"]}
+    if ports:
+        nets["Y"] = ["second.Y"]
+    return Structure("facing", [instances[:1], instances[1:]], nets, [Port("Y", "right")] if ports else [])
+
+
+@pytest.mark.parametrize("ports, tracks", [(False, 1), (True, 2)])
+def test_facing_wells_closer_than_nw_b_are_joined(ports, tracks):
+    routed = route_structure(facing(ports), {"gate": cell()})
+    assert routed.tracks == tracks
+    wells = [r for r in routed.rects if r.layer == tech.NWELL]
+    assert len(wells) == 1
+    reach = HEIGHT + 0.39
+    assert wells[0].y0 < reach and wells[0].y1 > HEIGHT + routed.channel_height - 0.39
+
+
+def test_wells_a_full_nw_b_apart_are_left_alone():
+    routed = route_structure(pair(), {"gate": cell()})
+    assert routed.channel_height - 2 * 0.39 >= tech.rule("NW_b")
+    assert not [r for r in routed.rects if r.layer == tech.NWELL]
+
+
+# LEF
+
+def test_a_missing_lef_fails(tmp_path):
+    with pytest.raises(RouteError, match="not found"):
+        read_lef(tmp_path / "none.lef")
+
+
+def test_a_garbled_size_fails(tmp_path):
+    path = tmp_path / "gate.lef"
+    path.write_text("MACRO gate\n  SIZE 1.92 3.78 ;\nEND gate\n")
+    with pytest.raises(RouteError, match="SIZE line unread"):
+        read_lef(path)
+
+
+def test_a_garbled_number_fails(tmp_path):
+    path = tmp_path / "gate.lef"
+    path.write_text("MACRO gate\n  SIZE 1.92 BY 3.7x8 ;\nEND gate\n")
+    with pytest.raises(RouteError, match="'3.7x8' is not a number"):
+        read_lef(path)
+
+
+# THE CHAIN
+
+@pytest.fixture(scope="module")
+def library():
+    return read_library(["wilt_dfrbp_1"], ROOT / "cells" / "lef", ROOT / "cells" / "spice")
+
+
+def test_the_chain_draws_every_net_of_its_netlist(library):
+    structure = chain()
+    routed = route_structure(structure, library)
+    assert routed.nets == sorted(structure.nets)
+
+
+def test_the_chain_shifts_q_of_each_stage_into_the_next(library):
+    text = write_spice(chain(), library)
+    assert "Xstage1 CLK D RESET_B q1 stage1_Q_N VDD VSS wilt_dfrbp_1" in text
+    assert "Xstage16 CLK q15 RESET_B Q stage16_Q_N VDD VSS wilt_dfrbp_1" in text
+    assert text.count("wilt_dfrbp_1\n") == 16
+
+
+def test_the_chain_uses_the_column_grid(library):
+    routed = route_structure(chain(), library)
+    assert all(abs((p.x / COLUMN) - round(p.x / COLUMN)) < 1e-9 for p in routed.placed)
+    assert routed.channel_height == pytest.approx(0.42 * (routed.tracks + 1))
+
+
+def test_the_chain_keeps_metal3_in_its_channel(library):
+    routed = route_structure(chain(), library)
+    metal3 = [r for r in routed.rects if r.layer in (tech.METAL3, tech.METAL3_PIN)]
+    assert metal3
+    assert all(HEIGHT < r.y0 and r.y1 < HEIGHT + routed.channel_height for r in metal3)
+
+
+def test_the_chain_straps_nest_without_crossing(library):
+    routed = route_structure(chain(), library)
+    metal1 = [r for r in routed.rects if r.layer == tech.METAL1]
+    vdd = [r for r in metal1 if r.net == "VDD"]
+    vss = [r for r in metal1 if r.net == "VSS"]
+    assert not [(a, b) for a in vdd for b in vss
+                if a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1]
+    left_vdd = min(r.x0 for r in vdd)
+    left_vss = min(r.x0 for r in vss)
+    assert left_vss < left_vdd < 0
+    assert max(r.x1 for r in vss) > max(r.x1 for r in vdd) > routed.width / 2

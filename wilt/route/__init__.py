@@ -1,0 +1,2 @@
+class RouteError(ValueError):
+    pass
