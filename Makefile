@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all library views extract characterise search-floor liberty-change kit-comparison flipflop flipflop-study netlist block route block-picture test check-logic pictures signoff check clean
+.PHONY: all library views extract characterise search-floor liberty-change kit-comparison flipflop flipflop-study netlist block route block-picture structures structures-signoff chain-study test check-logic pictures signoff check clean
 
 all: library
 
@@ -75,12 +75,25 @@ flipflop: extract
 # not in CI (design review 19)
 flipflop-study: extract
 	signoff extract signoff/wilt.toml sg13g2_dfrbp_1
-	$(PYTHON) -m wilt.divider wilt_dfrbp_1 --report doc/reports/flipflop_study.txt
+	$(PYTHON) -m wilt.divider wilt_dfrbp_1 --report doc/reports/flipflop_study.txt --table benches/toggle_limits.toml
 	$(PYTHON) -m wilt.divider sg13g2_dfrbp_1 --report doc/reports/kit_flipflop_study.txt
 	$(PYTHON) -m wilt.characterise.compare --flipflop --report doc/reports/kit_flipflop.txt
 
 kit-comparison: extract
 	$(PYTHON) -m wilt.characterise.compare --report doc/reports/kit_comparison.txt
+
+# TEST STRUCTURES
+# routed by our channel router from the slices in build/gds, so after make library
+structures: | $(VENV)
+	$(PYTHON) -m wilt.structures
+
+structures-signoff: library structures
+	signoff run signoff/structures.toml
+
+# the chain at the study supplies and four corners; not in CI (design review 25)
+chain-study: library structures
+	signoff extract signoff/structures.toml chain
+	$(PYTHON) benches/chain_study.py --report doc/reports/chain_study.txt
 
 # ROUTED BLOCK
 # The platform files that route.tcl reads are copied out of the flow's folder.
@@ -128,6 +141,9 @@ pictures: library
 	for cell in $(CELLS); do \
 	  $(KLAYOUT) -zz -r scripts/render.py -rd gds=build/gds/$$cell.gds -rd png=build/pictures/$$cell.png || exit 1; \
 	done
+	$(MAKE) --no-print-directory structures
+	$(KLAYOUT) -zz -r scripts/render.py -rd gds=build/structures/gds/chain.gds -rd png=build/pictures/chain.png \
+	  -rd box=-2,-0.5,38,11 -rd size=1600,440
 
 signoff: characterise route
 	signoff run signoff/wilt.toml
@@ -141,7 +157,9 @@ check: | $(VENV)
 	scripts/step block $(MAKE) --no-print-directory route
 	scripts/step pytest $(PYTHON) -m pytest -q
 	scripts/step pending cat signoff/pending
-	scripts/step signoff signoff run signoff/wilt.toml
+	scripts/step signoff signoff run signoff/wilt.toml; library=$$?; \
+	scripts/step structures bash -c '$(MAKE) --no-print-directory structures && signoff run signoff/structures.toml'; \
+	structures=$$?; test $$library -eq 0 -a $$structures -eq 0
 
 clean:
 	rm -rf build

@@ -97,7 +97,8 @@ its row in ``signoff/pending``.
        template refuses an off-grid pin.
      - ``tests/test_template.py`` refuses a pin 5 nm off the grid; signoff
        ``routed`` on the block, whose Metal2 tracks run on the column
-       centres; the router's own case comes with the router (``plan:router``)
+       centres; ``tests/test_route.py`` refuses by name a pin 0.06 um off
+       its column and routes the same structure with the pin on it
    * - 11
      - Pins 0.15 um from the right edge of some slice widths come 0.16 um
        from an abutted neighbour's pin.
@@ -109,7 +110,10 @@ its row in ``signoff/pending``.
        pass ``logic``.
      - blocks sign-off
      - Each ring gets a bench and spec rows; the chain gets a Verilog model.
-     - with the rings (``plan:structure:ring_*``)
+     - ``structures/verilog/chain.v``, written from the chain's structure
+       netlist, shifts a pattern through sixteen stages in
+       ``tests/test_chain_model.py``; the rings' rows come with the rings
+       (``plan:structure:ring_*``)
    * - 13
      - A 1.2 V pad input on a diffusion in the 0.25 V domain forward-biases a
        junction.
@@ -171,7 +175,8 @@ its row in ``signoff/pending``.
      - wrong result on silicon
      - The lowest working supply is found at tt, ss, sf and fs, and the
        structures are judged in a configuration with sf and fs.
-     - ``plan:study:lowest-supply`` and ``plan:structure:config``
+     - ``signoff/structures.toml`` judges the chain at tt, ss, sf and fs;
+       the rings' lowest supply is ``plan:study:lowest-supply``
    * - 19
      - Third review, budget. Counting a whole divide-by-256 period costs
        about 250 s a ring and corner, and the kit's flip-flop doubles the
@@ -258,8 +263,10 @@ its row in ``signoff/pending``.
      - In CI the rows run at 1.2 V and the die's lowest supply at four
        corners; the study supplies are a make target with a committed
        report.
-     - CI step times against the budget table (``plan:structure:config``,
-       ``plan:structure:chain``, ``plan:structure:ring_central``)
+     - CI step times against the budget table. The chain's eight CI points
+       took 442 s of the structures' run of 449 s on 2 cores
+       (``doc/structures.rst``); ``make chain-study`` runs the study
+       supplies. The rings come with ``plan:structure:ring_central``.
    * - 26
      - Characterisation budget. The characterise step took 1,787 s on 2
        cores, 78 % of it in the flip-flop's searches, against 12 minutes.

@@ -29,7 +29,7 @@ the path it looked in.
 | Command | What it does |
 |---|---|
 | `make` | builds every catalogue cell and the flip-flop: `build/gds/`, `build/views/`, `build/records/` |
-| `make check` | the test command: build, `signoff extract`, characterise, the routed block, pytest, print `signoff/pending`, `signoff run signoff/wilt.toml` |
+| `make check` | the test command: build, `signoff extract`, characterise, the routed block, pytest, print `signoff/pending`, `signoff run signoff/wilt.toml`, then the structures and `signoff run signoff/structures.toml`; it fails when either run fails |
 | `make characterise` | `build/lib/wilt_CORNER.lib` and `build/views/verilog/CELL.v` with its `specify` block |
 | `make views` | copies the built views and Liberty over `cells/`, for a commit |
 | `make liberty-change` | compares every value of `build/lib` with `cells/lib` at `LIBERTY_COMMIT` (default `HEAD`), into `doc/reports/liberty_change.txt` |
@@ -39,7 +39,9 @@ the path it looked in.
 | `make flipflop` | runs the flip-flop's function bench on its extracted netlist at 1.2 V and 0.35 V, into `doc/reports/flipflop_function.txt` |
 | `make flipflop-study` | the toggle limit and lowest working supply of wilt_dfrbp_1 and the kit's sg13g2_dfrbp_1 at tt, ss, sf and fs, into `doc/reports/` (not in CI) |
 | `make kit-comparison` | characterises sg13g2_inv_1 and sg13g2_nand2_1 beside ours at the typical corner, into `doc/reports/kit_comparison.txt` |
-| `make pictures` | renders each slice with `klayout -zz` to `build/pictures/CELL.png` |
+| `make structures` | routes the test structures from the slices in `build/gds` into `build/structures/gds/`, with their schematics and Verilog models in `build/structures/` (after `make`) |
+| `make structures-signoff` | builds the library and the structures and runs `signoff run signoff/structures.toml` |
+| `make pictures` | renders each slice and the chain's left end with `klayout -zz` to `build/pictures/` |
 
 `.ci/run` starts from a clean venv (`make .venv`) and calls `make check`,
 printing each step's time.
@@ -52,10 +54,10 @@ printing each step's time.
 | ngspice 45 and the kit's models | the drive ratio bench, characterisation |
 | KLayout | pictures, the routed block's GDS |
 | OpenROAD and the flow's ihp-sg13g2 platform (`FLOW_HOME`, default `/opt/orfs/flow`) | the routed block |
-| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, originality, abutment, the routed block, logic, Liberty and arcs, and rebuilt views |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, originality, abutment, the routed block, logic, Liberty and arcs, and rebuilt views of the library; DRC, LVS, extraction and spec rows of the test structures |
 
-Only `SIGNOFF PASS`, the last line of `signoff run signoff/wilt.toml`, is
-signed off. Items not met yet stand in `signoff/pending`, one row each.
+Only `SIGNOFF PASS`, the last line of `signoff run signoff/wilt.toml` and of
+`signoff run signoff/structures.toml`, is signed off. Items not met yet stand in `signoff/pending`, one row each.
 
 Extraction is `signoff extract`, which runs Magic. We do not use klayout-pex,
 which needs Python 3.12.
@@ -71,9 +73,12 @@ another kit, and passes `PDK_ROOT` on from the environment.
 | `wilt/layout` | template, primitives, slice placement and routing, stage slices and their joining |
 | `wilt/views` | SPICE, LEF, Verilog and Liberty writers |
 | `wilt/characterise` | ngspice benches, tables and the kit comparison |
+| `wilt/route` | the channel router: structure netlists, the channel's tracks, the routed geometry |
+| `wilt/structures` | the test structures' netlists, and `python -m wilt.structures` |
+| `structures/` | committed schematics and Verilog models of the structures, generated |
 | `wilt/flipflop.py`, `wilt/divider.py`, `benches/` | the flip-flop's function bench and its deck, its divide-by-two bench, the drive ratio deck |
 | `cells/` | committed views and Liberty, generated |
 | `flow/block` | the routed block's netlist generator, `block.v`, `route.tcl` and antenna check |
-| `signoff/` | `wilt.toml`, the locked `wilt.limits.toml`, `pending` |
-| `doc/` | template, cells, characterisation, routed block, design review, `reports/` |
+| `signoff/` | `wilt.toml` and `structures.toml`, the locked `wilt.limits.toml` and `structures.limits.toml`, `pending` |
+| `doc/` | template, cells, characterisation, routed block, structures, design review, `reports/` |
 | `tests/` | pytest, `cases/`, `fixtures/`, `faults/` |
