@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all library views extract characterise search-floor liberty-change kit-comparison flipflop flipflop-study netlist block route block-picture structures structures-signoff chain-study test check-logic pictures signoff check clean
+.PHONY: all library views extract characterise search-floor liberty-change kit-comparison flipflop flipflop-study netlist block route block-picture structures structures-signoff chain-study route-probes test check-logic pictures signoff check clean
 
 all: library
 
@@ -89,6 +89,11 @@ structures: | $(VENV)
 
 structures-signoff: library structures
 	signoff run signoff/structures.toml
+
+# small structures of one and two rows through the kit's DRC and LVS; not in CI
+route-probes: library
+	$(PYTHON) scripts/route_probes.py
+	signoff run tests/cases/structures/probes.toml --only drc,lvs
 
 # the chain at the study supplies and four corners; not in CI (design review 25)
 chain-study: library structures

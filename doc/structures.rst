@@ -82,10 +82,11 @@ Straps                         Metal1, 0.44 um wide, VDD 0.48 um and VSS        
   with no trunk.
 - Ports are Metal3 pins with labels at the structure's left or right edge,
   beyond the straps. VDD and VSS are labelled on the left straps.
-- We drew four small probe structures of wilt_inv_1 and wilt_nand2_1 (one
-  row, and two rows with one, two and three tracks) with
-  ``build/route_probe/probe.py`` and ran ``signoff run --only drc,lvs`` on
-  them. All passed. With the well joining switched off the one- and
+- ``make route-probes`` routes four small structures of wilt_inv_1 and
+  wilt_nand2_1 (``scripts/route_probes.py``): one row, and two rows with
+  three, two and one tracks. It runs ``signoff run --only drc,lvs`` on
+  them with ``tests/cases/structures/probes.toml``, and all passed on
+  2026-12-20. With the well joining left out of a run, the one- and
   two-track probes failed NW.b. The probes are not in CI.
 
 Chain
@@ -187,3 +188,10 @@ The bench was compared at two points with runs at ten times the steps and
 tighter tolerances (gear integration, abstol 1e-16 A). At tt and 1.2 V
 both gave no wrong bit, with the worst level at 0.035 % against 0.0045 %.
 At sf and 0.212 V both gave 3.834 %.
+
+``make chain-study`` runs the same bench at the study supplies (1.2, 0.9,
+0.6, 0.45, 0.35, 0.3 and 0.25 V) at the four corners on
+``build/extracted/chain.spice``, into ``doc/reports/chain_study.txt``. Its
+run on 2026-12-20 with four workers took 15 minutes and 59 CPU-minutes.
+All 28 points shifted the pattern with no wrong bit, and the worst level
+was 1.05 % of VDD, at sf and 0.25 V.

@@ -4,6 +4,7 @@ from pathlib import Path
 import gdstk
 
 from wilt import tech
+from wilt.layout.primitives import Shape as Rect
 from wilt.layout.template import Template
 from wilt.route import RouteError
 from wilt.route.channel import Terminal, route_channel
@@ -22,16 +23,6 @@ STRAP_WIDTH = RAIL
 # from the row's end to the inner strap, and between the straps
 STRAP_OFFSET = COLUMN
 STRAP_GAP = 0.24
-
-
-@dataclass(frozen=True)
-class Rect:
-    layer: tuple
-    x0: float
-    y0: float
-    x1: float
-    y1: float
-    net: str = ""
 
 
 @dataclass(frozen=True)
@@ -193,15 +184,12 @@ def _supplies(rects, labels, widths, channel_height):
     """Rails run out to nested Metal1 straps at both ends: the channel's supply inside."""
     half = RAIL / 2
     width = max(widths)
+    inner, outer = "VDD", "VSS"
     if len(widths) == 1:
         rails = {"VDD": [HEIGHT], "VSS": [0.0]}
-        inner, outer = "VDD", "VSS"
-        spans = {"VDD": (HEIGHT - half, HEIGHT + half), "VSS": (-half, half)}
     else:
-        top = 2 * HEIGHT + channel_height
-        rails = {"VDD": [HEIGHT, HEIGHT + channel_height], "VSS": [0.0, top]}
-        inner, outer = "VDD", "VSS"
-        spans = {"VDD": (HEIGHT - half, HEIGHT + channel_height + half), "VSS": (-half, top + half)}
+        rails = {"VDD": [HEIGHT, HEIGHT + channel_height], "VSS": [0.0, 2 * HEIGHT + channel_height]}
+    spans = {supply: (min(ys) - half, max(ys) + half) for supply, ys in rails.items()}
     position = {inner: STRAP_OFFSET, outer: STRAP_OFFSET + STRAP_WIDTH + STRAP_GAP}
     for supply in (inner, outer):
         near = position[supply]
@@ -212,21 +200,21 @@ def _supplies(rects, labels, widths, channel_height):
         rects.append(Rect(tech.METAL1_PIN, -far, low, -near, high, supply))
         labels.append((supply, tech.METAL1_TEXT, -(near + far) / 2, (low + high) / 2))
         for index, y in enumerate(rails[supply]):
-            row_width = widths[min(index, len(widths) - 1)] if len(widths) > 1 else widths[0]
             rects.append(Rect(tech.METAL1, -far, y - half, 0.0, y + half, supply))
-            rects.append(Rect(tech.METAL1, row_width, y - half, width + far, y + half, supply))
+            rects.append(Rect(tech.METAL1, widths[index], y - half, width + far, y + half, supply))
     return -(position[outer] + STRAP_WIDTH), width + position[outer] + STRAP_WIDTH
 
 
-def _nwell_bridge(rects, library, placed, widths, channel_height):
+def _nwell_bridge(rects, widths, channel_height):
     """Facing wells closer than NW.b merge across the channel."""
-    reach = tech.rule("NW_e")
-    gap = channel_height - 2 * (TEMPLATE.ntap[1] - HEIGHT + reach)
+    beyond = TEMPLATE.ntap[1] + tech.rule("NW_e") - HEIGHT
+    gap = channel_height - 2 * beyond
     if len(widths) < 2 or gap <= 0 or gap >= tech.rule("NW_b"):
         return
-    low = HEIGHT + TEMPLATE.ntap[1] - HEIGHT + reach
-    rects.append(Rect(tech.NWELL, -TEMPLATE.nwell_over, low - 0.01, min(widths) + TEMPLATE.nwell_over,
-                      low + gap + 0.01))
+    low = HEIGHT + beyond
+    overlap = 0.01
+    rects.append(Rect(tech.NWELL, -TEMPLATE.nwell_over, low - overlap, min(widths) + TEMPLATE.nwell_over,
+                      low + gap + overlap))
 
 
 def route_structure(structure, library, tracks=None):
@@ -245,7 +233,7 @@ def route_structure(structure, library, tracks=None):
     left_x, right_x = _supplies(rects, labels, widths, channel_height)
     shapes, _ = _channel_shapes(route, pins, library, HEIGHT, left_x, right_x, ends)
     rects += shapes
-    _nwell_bridge(rects, library, placed, widths, channel_height)
+    _nwell_bridge(rects, widths, channel_height)
     wire = tech.rule("Mn_a") / 2
     last = max(round(width / COLUMN) for width in widths) - 1
     for port in structure.ports:

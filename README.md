@@ -41,6 +41,8 @@ the path it looked in.
 | `make kit-comparison` | characterises sg13g2_inv_1 and sg13g2_nand2_1 beside ours at the typical corner, into `doc/reports/kit_comparison.txt` |
 | `make structures` | routes the test structures from the slices in `build/gds` into `build/structures/gds/`, with their schematics and Verilog models in `build/structures/` (after `make`) |
 | `make structures-signoff` | builds the library and the structures and runs `signoff run signoff/structures.toml` |
+| `make chain-study` | the chain bench at the study supplies and four corners on the extracted chain, into `doc/reports/chain_study.txt` (not in CI) |
+| `make route-probes` | routes four small structures of one and two rows and runs signoff's `drc` and `lvs` on them (not in CI) |
 | `make pictures` | renders each slice and the chain's left end with `klayout -zz` to `build/pictures/` |
 
 `.ci/run` starts from a clean venv (`make .venv`) and calls `make check`,
