@@ -206,7 +206,8 @@ its row in ``signoff/pending``.
        poly only for internal wiring, and the Metal3 over the flip-flop is
        OBS for the block router.
      - signoff ``drc``, ``lvs``, ``lef`` and ``routed`` on wilt_dfrbp_1;
-       ``tests/test_stage_slice.py``
+       ``tests/test_stage_slice.py``; ``tests/test_route.py`` keeps the
+       chain's Metal3 inside its channel
    * - 21
      - Toggle limit. ``make flipflop-study`` measures it with a clock edge of
        2 % of the period and no load on Q. With the edge of an inverter

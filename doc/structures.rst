@@ -129,8 +129,8 @@ Wiring (signoff ``pex``)   708.9 fF
 =========================  ==========================================
 
 These come from ``make structures`` and ``signoff run
-signoff/structures.toml`` on 2026-12-20, on two cores (``taskset -c
-0,1``), which passed whole in 449 s: ``drc`` 92 s, ``lvs`` and ``pex``
+signoff/structures.toml`` in the working checkout on 2026-12-20, on two
+cores (``taskset -c 0,1``), which passed whole in 449 s: ``drc`` 92 s, ``lvs`` and ``pex``
 6 s each, the spec rows 442 s and the router fault 5 s.
 
 Chain bench
@@ -179,8 +179,8 @@ sf      0.212       54.7 us    0             3.834
 fs      0.212       21.7 us    0             0.166
 ======  ==========  =========  ============  ==================
 
-At sf and 0.212 V the worst sample sits 3.8 % of VDD from its rail,
-against under 0.4 % everywhere else. A point cost 58 to 74 s of CPU at
+The sf corner at 0.212 V stands out, with every other point under 0.4 %.
+A point cost 58 to 74 s of CPU at
 1.2 V and 105 to 121 s at 0.212 V (``signoff sim`` runs of the same
 bench).
 

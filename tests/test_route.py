@@ -6,6 +6,7 @@ import pytest
 from wilt.route import RouteError
 from wilt.route.channel import TRACK_GAP, Terminal, route_channel
 from wilt import tech
+from wilt.route import draw
 from wilt.route.draw import COLUMN, HEIGHT, route_structure
 from wilt.route.library import Cell, Pin, read_lef, read_library
 from wilt.route.netlist import Instance, Port, Structure, check, write_spice
@@ -73,9 +74,18 @@ def assert_connected(route, terminals):
         assert columns <= {c for c, _ in ends}, net
 
 
+def assert_branches_reach(route):
+    """A branch ends at the farthest track of its net in its column."""
+    for branch in route.branches:
+        levels = tracks_at(route, branch.net, branch.column)
+        if levels:
+            assert branch.track == (min(levels) if branch.side == "top" else max(levels)), branch
+
+
 def check_route(terminals, tracks=None):
     route = route_channel(terminals, tracks)
     assert_ordered(route, terminals)
+    assert_branches_reach(route)
     assert_spaced(route)
     assert_connected(route, terminals)
     return route
@@ -118,6 +128,22 @@ OPPOSITE = [Terminal("a", 0, "top"), Terminal("a", 6, "bottom"),
 def test_branches_from_opposite_sides_of_a_column_are_ordered_in_either_input_order(terminals):
     route = check_route(terminals)
     assert min(tracks_at(route, "a", 0)) > max(tracks_at(route, "b", 0))
+
+
+# net c holds two tracks at column 2, where its pin comes from the top
+SPLIT = [Terminal("a", 6, "bottom"), Terminal("a", 7, "bottom"), Terminal("a", 5, "top"),
+         Terminal("b", 3, "top"), Terminal("b", 7, "top"), Terminal("b", 4, "bottom"),
+         Terminal("c", 5, "bottom"), Terminal("c", 2, "top"), Terminal("c", 1, "top"),
+         Terminal("d", 2, "bottom"), Terminal("d", 1, "bottom"), Terminal("d", 4, "top")]
+
+
+@pytest.mark.parametrize("terminals", [SPLIT, list(reversed(SPLIT))])
+def test_a_branch_reaches_the_farther_of_its_net_s_tracks(terminals):
+    route = check_route(terminals)
+    levels = tracks_at(route, "c", 2)
+    assert len(levels) == 2
+    branch = next(b for b in route.branches if (b.net, b.column) == ("c", 2))
+    assert branch.track == min(levels)
 
 
 CYCLE = [Terminal("a", 0, "top"), Terminal("b", 0, "bottom"),
@@ -172,9 +198,10 @@ def pair(rows=2):
                      [Port("A"), Port("Y", "right")])
 
 
-def test_a_pin_off_its_column_is_refused_by_name():
-    with pytest.raises(RouteError, match=r"pin first\.A at x = 0\.300 um is off the 0\.48 um column grid"):
-        route_structure(pair(), {"gate": cell(offset=0.06)})
+@pytest.mark.parametrize("offset, x", [(0.06, "0.300"), (0.005, "0.245")])
+def test_a_pin_off_its_column_is_refused_by_name(offset, x):
+    with pytest.raises(RouteError, match=rf"pin first\.A at x = {x} um is off the 0\.48 um column grid"):
+        route_structure(pair(), {"gate": cell(offset=offset)})
 
 
 def test_a_pin_on_its_column_routes():
@@ -260,6 +287,14 @@ def test_facing_wells_closer_than_nw_b_are_joined(ports, tracks):
     assert len(wells) == 1
     reach = HEIGHT + 0.39
     assert wells[0].y0 < reach and wells[0].y1 > HEIGHT + routed.channel_height - 0.39
+
+
+@pytest.mark.parametrize("short, joined", [(0.005, True), (0.0, False)])
+def test_wells_are_joined_only_under_nw_b(short, joined):
+    rects = []
+    channel = 2 * 0.39 + tech.rule("NW_b") - short
+    draw._nwell_bridge(rects, [1.92, 1.92], channel)
+    assert bool(rects) is joined
 
 
 def test_wells_a_full_nw_b_apart_are_left_alone():

@@ -208,7 +208,7 @@ def _supplies(rects, labels, widths, channel_height):
 def _nwell_bridge(rects, widths, channel_height):
     """Facing wells closer than NW.b merge across the channel."""
     beyond = TEMPLATE.ntap[1] + tech.rule("NW_e") - HEIGHT
-    gap = channel_height - 2 * beyond
+    gap = tech.snap(channel_height - 2 * beyond)
     if len(widths) < 2 or gap <= 0 or gap >= tech.rule("NW_b"):
         return
     low = HEIGHT + beyond
