@@ -37,11 +37,6 @@ def tolerances(vdd):
     return LOW_ABSTOL, CHARGE_PER_VOLT * vdd
 
 
-def toggle_limit(process, vdd):
-    """The flip-flop's shortest clock period that still divides by two, in seconds."""
-    return divider.toggle_period(process, vdd)
-
-
 # SEQUENCE
 # Times in clock periods. RESET_B rises at half a period with the clock low,
 # rising edges fall on whole periods from 1, and D changes on the half periods
@@ -146,7 +141,7 @@ def figures(levels, pattern, vdd, period):
 def run_point(header, netlist, process, vdd, folder, period=None, pattern=PATTERN, steps=STEPS_PER_PERIOD):
     """Figures of one corner and supply, simulated in folder."""
     pattern = check_pattern(pattern)
-    period = period or SLOWER * toggle_limit(process, vdd)
+    period = period or SLOWER * divider.toggle_period(process, vdd)
     ports = read_ports(netlist, CELL)
     text = deck(Path(header).resolve(), Path(netlist).resolve(), ports, process, vdd, period, pattern, steps)
     try:

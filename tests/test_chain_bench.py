@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from wilt import divider
 from wilt.flipflop import BenchError
 from wilt.ngspice import SimulationError
 
@@ -112,16 +113,11 @@ def test_low_supplies_get_tight_tolerances_and_1_2_v_ngspice_s_own():
     assert found and float(found.group(2)) == pytest.approx(chain.CHARGE_PER_VOLT * 0.212)
 
 
-def test_a_point_without_a_toggle_limit_is_refused():
-    with pytest.raises(BenchError):
-        chain.toggle_limit("tt", 0.5)
-
-
 def test_the_clock_runs_at_twice_the_toggle_limit(tmp_path, monkeypatch, netlist):
     decks = []
     monkeypatch.setattr(chain, "run_deck", lambda text, folder, name: decks.append(text) or OUTPUT)
     values = chain.run_point(tmp_path / "header.spice", netlist, "tt", 1.2, tmp_path)
-    assert values["period_ns"] == pytest.approx(2 * chain.toggle_limit("tt", 1.2) * 1e9)
+    assert values["period_ns"] == pytest.approx(2 * divider.toggle_period("tt", 1.2) * 1e9)
     assert values["wrong_bits"] == 0
 
 

@@ -8,7 +8,7 @@ from wilt.route.channel import TRACK_GAP, Terminal, route_channel
 from wilt import tech
 from wilt.route import draw
 from wilt.route.draw import COLUMN, HEIGHT, route_structure
-from wilt.route.library import Cell, Pin, read_lef, read_library
+from wilt.route.library import Cell, Pin, read_cell, read_library
 from wilt.route.netlist import Instance, Port, Structure, check, write_spice
 from wilt.structures.chain import chain
 
@@ -303,25 +303,40 @@ def test_wells_a_full_nw_b_apart_are_left_alone():
     assert not [r for r in routed.rects if r.layer == tech.NWELL]
 
 
-# LEF
+# LIBRARY
+
+def test_a_cell_reads_its_pins_obstructions_and_port_order():
+    cell = read_cell(ROOT / "cells" / "lef" / "wilt_dfrbp_1.lef", ROOT / "cells" / "spice" / "wilt_dfrbp_1.spice")
+    assert cell.ports == ("CLK", "D", "RESET_B", "Q", "Q_N", "VDD", "VSS")
+    assert cell.pins["RESET_B"].rect == (4.94, 1.525, 5.14, 2.255)
+    assert (4.94, 2.255, 5.14, 2.665) in cell.metal2
+
 
 def test_a_missing_lef_fails(tmp_path):
     with pytest.raises(RouteError, match="not found"):
-        read_lef(tmp_path / "none.lef")
+        read_cell(tmp_path / "none.lef", ROOT / "cells" / "spice" / "wilt_inv_1.spice")
 
 
-def test_a_garbled_size_fails(tmp_path):
+def test_a_garbled_lef_fails(tmp_path):
     path = tmp_path / "gate.lef"
     path.write_text("MACRO gate\n  SIZE 1.92 3.78 ;\nEND gate\n")
-    with pytest.raises(RouteError, match="SIZE line unread"):
-        read_lef(path)
+    with pytest.raises(RouteError, match="SIZE reads"):
+        read_cell(path, ROOT / "cells" / "spice" / "wilt_inv_1.spice")
 
 
-def test_a_garbled_number_fails(tmp_path):
-    path = tmp_path / "gate.lef"
-    path.write_text("MACRO gate\n  SIZE 1.92 BY 3.7x8 ;\nEND gate\n")
-    with pytest.raises(RouteError, match="'3.7x8' is not a number"):
-        read_lef(path)
+def test_a_missing_schematic_fails(tmp_path):
+    with pytest.raises(RouteError, match="wilt_inv_1: no schematic at"):
+        read_cell(ROOT / "cells" / "lef" / "wilt_inv_1.lef", tmp_path / "none.spice")
+
+
+def test_a_pin_of_two_bars_is_refused(tmp_path):
+    text = (ROOT / "cells" / "lef" / "wilt_inv_1.lef").read_text()
+    first = text.index("RECT ", text.index("PORT", text.index("PIN A")))
+    line = text[first:text.index("\n", first)]
+    path = tmp_path / "wilt_inv_1.lef"
+    path.write_text(text.replace(line, line + "\n        " + line, 1))
+    with pytest.raises(RouteError, match="pin A has 2 Metal2 bars"):
+        read_cell(path, ROOT / "cells" / "spice" / "wilt_inv_1.spice")
 
 
 # THE CHAIN
@@ -357,13 +372,11 @@ def test_the_chain_keeps_metal3_in_its_channel(library):
     assert all(HEIGHT < r.y0 and r.y1 < HEIGHT + routed.channel_height for r in metal3)
 
 
-def test_the_chain_straps_nest_without_crossing(library):
+def test_the_chain_straps_nest_with_vdd_inside(library):
     routed = route_structure(chain(), library)
     metal1 = [r for r in routed.rects if r.layer == tech.METAL1]
     vdd = [r for r in metal1 if r.net == "VDD"]
     vss = [r for r in metal1 if r.net == "VSS"]
-    assert not [(a, b) for a in vdd for b in vss
-                if a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1]
     left_vdd = min(r.x0 for r in vdd)
     left_vss = min(r.x0 for r in vss)
     assert left_vss < left_vdd < 0

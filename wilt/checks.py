@@ -42,6 +42,7 @@ class Macro:
     cell_class: str = ""
     size: tuple | None = None
     pins: dict = field(default_factory=dict)
+    obstructions: list = field(default_factory=list)
 
 
 STATEMENTS = {
@@ -55,7 +56,7 @@ OPENERS = {"END", "MACRO", "PIN", "PORT", "OBS"}
 
 
 def read_lef(path):
-    """Macros of a LEF file, with CLASS, SIZE and the pins' DIRECTION, USE, SHAPE and RECTs.
+    """Macros of a LEF file, with CLASS, SIZE, OBS and the pins' DIRECTION, USE, SHAPE and RECTs.
 
     Only the statements of our LEF writer and a few common ones are known.
     Anything else, such as the kit LEF's SITE and PROPERTYDEFINITIONS
@@ -153,8 +154,11 @@ def read_lef(path):
                 x0, y0, x1, y1 = (float(w) for w in words[1:])
             except ValueError:
                 raise garbled(number, f"RECT reads '{' '.join(words)}'") from None
+            rect = (layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
             if context == "PORT":
-                stack[-2][1].rects.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+                stack[-2][1].rects.append(rect)
+            else:
+                stack[-2][1].obstructions.append(rect)
     if stack:
         kind, item = stack[-1]
         raise garbled(tokens[-1][0], f"{kind} {item.name} has no END" if item else f"{kind} has no END")

@@ -237,6 +237,6 @@ def route_channel(terminals, tracks=None):
     jogs = tuple(Jog(net, column, min(at[(net, column)]), max(at[(net, column)]))
                  for column, net in sorted(jog_columns.items()))
     vias = tuple(sorted({(net, column, track) for (net, column), levels in at.items()
-                         if column not in ends or (column, "top") in occupied or (column, "bottom") in occupied
+                         if column not in ends
                          for track in levels}))
     return ChannelRoute(count, segments, tuple(branches), jogs, vias)

@@ -78,8 +78,9 @@ def _rows(structure, library, channel_height):
     return placed, widths
 
 
-def _pin_rect(place, cell, pin):
-    x0, y0, x1, y1 = cell.pins[pin].rect
+def _placed_rect(place, rect):
+    """A rectangle of a cell where the cell is placed."""
+    x0, y0, x1, y1 = rect
     if place.flipped:
         y0, y1 = place.y - y1, place.y - y0
     else:
@@ -87,23 +88,26 @@ def _pin_rect(place, cell, pin):
     return (tech.snap(place.x + x0), tech.snap(y0), tech.snap(place.x + x1), tech.snap(y1))
 
 
+def _port_column(port, widths):
+    last = max(round(width / COLUMN) for width in widths) - 1
+    return -PORT_COLUMNS if port.side == "left" else last + PORT_COLUMNS
+
+
 def _terminals(structure, library, placed, widths):
     where = {p.instance: p for p in placed}
     ports = {port.name: port for port in structure.ports}
-    last = max(round(width / COLUMN) for width in widths) - 1
     terminals, pins = [], {}
     for net, members in structure.nets.items():
         for member in members:
             instance, pin = split_terminal(member)
             place = where[instance]
-            rect = _pin_rect(place, library[place.cell], pin)
+            rect = _placed_rect(place, library[place.cell].pins[pin].rect)
             column = _column_of((rect[0] + rect[2]) / 2, f"pin {member}")
             side = "top" if place.flipped else "bottom"
             terminals.append(Terminal(net, column, side))
             pins[(net, column, side)] = (member, rect, place)
         if net in ports:
-            column = -PORT_COLUMNS if ports[net].side == "left" else last + PORT_COLUMNS
-            terminals.append(Terminal(net, column, "end"))
+            terminals.append(Terminal(net, _port_column(ports[net], widths), "end"))
     return terminals, pins
 
 
@@ -120,12 +124,8 @@ def _via(rects, net, x, y):
 def _clear_of_cell_metal(member, branch, rect, place, cell):
     """A branch over its slice may meet only Metal2 that touches its own pin."""
     space = tech.rule("Mn_b")
-    for x0, y0, x1, y1 in cell.metal2:
-        if place.flipped:
-            y0, y1 = place.y - y1, place.y - y0
-        else:
-            y0, y1 = place.y + y0, place.y + y1
-        x0, x1 = place.x + x0, place.x + x1
+    for obstruction in cell.metal2:
+        x0, y0, x1, y1 = _placed_rect(place, obstruction)
         touches = x0 <= rect[2] and rect[0] <= x1 and y0 <= rect[3] and rect[1] <= y1
         if touches:
             continue
@@ -136,7 +136,7 @@ def _clear_of_cell_metal(member, branch, rect, place, cell):
                              f"({x0:.3f}, {y0:.3f}, {x1:.3f}, {y1:.3f})")
 
 
-def _channel_shapes(route, pins, library, channel_bottom, left_x, right_x, ends):
+def _channel_shapes(route, pins, library, channel_bottom, channel_height, left_x, right_x, ends):
     rects = []
     wire = tech.rule("Mn_a") / 2
     pad = tech.rule("Vn_a") / 2 + tech.rule("Vn_c1")
@@ -144,7 +144,7 @@ def _channel_shapes(route, pins, library, channel_bottom, left_x, right_x, ends)
     def track_y(track):
         return channel_bottom + TRACK * track
 
-    top_edge = channel_bottom + TRACK * (route.tracks + 1) if route.tracks else channel_bottom
+    top_edge = channel_bottom + channel_height
     for segment in route.segments:
         x0 = left_x if segment.start in ends and segment.start < 0 else column_x(segment.start) - pad
         x1 = right_x if segment.end in ends and segment.end > 0 else column_x(segment.end) + pad
@@ -160,16 +160,11 @@ def _channel_shapes(route, pins, library, channel_bottom, left_x, right_x, ends)
     for branch in route.branches:
         member, rect, place = pins[(branch.net, branch.column, branch.side)]
         x = column_x(branch.column)
-        if branch.track == 0:
-            low, high = channel_bottom, top_edge
-        elif branch.side == "top":
-            low, high = track_y(branch.track) - wire, top_edge
-        else:
-            low, high = channel_bottom, track_y(branch.track) + wire
+        # track 0: a net that crosses the channel in one column
         if branch.side == "top":
-            high = rect[3]
+            low, high = (track_y(branch.track) - wire if branch.track else channel_bottom), rect[3]
         else:
-            low = rect[1]
+            low, high = rect[1], (track_y(branch.track) + wire if branch.track else top_edge)
         shape = (x - wire, low, x + wire, high)
         _clear_of_cell_metal(member, shape, rect, place, library[place.cell])
         rects.append(Rect(tech.METAL2, *shape, branch.net))
@@ -177,7 +172,7 @@ def _channel_shapes(route, pins, library, channel_bottom, left_x, right_x, ends)
         x = column_x(jog.column)
         rects.append(Rect(tech.METAL2, x - wire, track_y(jog.low) - wire, x + wire, track_y(jog.high) + wire,
                           jog.net))
-    return rects, top_edge
+    return rects
 
 
 def _supplies(rects, labels, widths, channel_height):
@@ -231,13 +226,11 @@ def route_structure(structure, library, tracks=None):
     ends = {t.column for t in terminals if t.side == "end"}
     rects, labels = [], []
     left_x, right_x = _supplies(rects, labels, widths, channel_height)
-    shapes, _ = _channel_shapes(route, pins, library, HEIGHT, left_x, right_x, ends)
-    rects += shapes
+    rects += _channel_shapes(route, pins, library, HEIGHT, channel_height, left_x, right_x, ends)
     _nwell_bridge(rects, widths, channel_height)
     wire = tech.rule("Mn_a") / 2
-    last = max(round(width / COLUMN) for width in widths) - 1
     for port in structure.ports:
-        column = -PORT_COLUMNS if port.side == "left" else last + PORT_COLUMNS
+        column = _port_column(port, widths)
         found = [s for s in route.segments if s.net == port.name and column in (s.start, s.end)]
         if not found:
             raise RouteError(f"{structure.name}: port {port.name} has no trunk to the channel's end")

@@ -123,16 +123,14 @@ def write_spice(structure, library, includes=()):
 
 
 def port_directions(structure, library):
+    """A port is an output where it meets a cell's output, else an input."""
+    cells = {instance.name: library[instance.cell] for instance in structure.instances}
     directions = {}
     for port in structure.ports:
-        kinds = {library[_cell_of(structure, split_terminal(t)[0])].pins[split_terminal(t)[1]].direction
-                 for t in structure.nets[port.name]}
+        kinds = {cells[instance].pins[pin].direction
+                 for instance, pin in map(split_terminal, structure.nets[port.name])}
         directions[port.name] = "output" if "OUTPUT" in kinds else "input"
     return directions
-
-
-def _cell_of(structure, name):
-    return next(instance.cell for instance in structure.instances if instance.name == name)
 
 
 def write_verilog(structure, library, summary):
