@@ -219,7 +219,8 @@ its row in ``signoff/pending``.
        the ring's tap node and Q loaded by the next divider stage's CLK pin
        and wire.
      - the toggle table and the divider rows of the first ring
-       (``plan:structure:ring_central``, ``plan:structure:divider``)
+       (``plan:characterise:toggle-ring-edge``, ``plan:structure:ring_central``,
+       ``plan:structure:divider``)
    * - 22
      - Yosys's default ``abc -liberty`` stops with a segmentation fault in
        ``&nf`` on a design mapped onto the wilt Liberty alone, which holds
