@@ -141,12 +141,11 @@ check-logic: | $(VENV)
 	$(PYTHON) -m wilt.logic.switch; switch=$$?; $(PYTHON) -m pytest -q tests/test_sizing.py; sizing=$$?; \
 	test $$switch -eq 0 -a $$sizing -eq 0
 
-pictures: library
+pictures: library structures
 	mkdir -p build/pictures
 	for cell in $(CELLS); do \
 	  $(KLAYOUT) -zz -r scripts/render.py -rd gds=build/gds/$$cell.gds -rd png=build/pictures/$$cell.png || exit 1; \
 	done
-	$(MAKE) --no-print-directory structures
 	$(KLAYOUT) -zz -r scripts/render.py -rd gds=build/structures/gds/chain.gds -rd png=build/pictures/chain.png \
 	  -rd box=-2,-0.5,38,11 -rd size=1600,440
 
