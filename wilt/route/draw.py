@@ -175,6 +175,34 @@ def _channel_shapes(route, pins, library, channel_bottom, channel_height, left_x
     return rects
 
 
+def _ties(structure, library, placed):
+    """A tied input runs on Metal2 in its own column to a Via1 on its rail.
+
+    The via sits in the rail's inner half, so its Metal2 stays clear of a
+    branch that the other row brings down the same column.
+    """
+    where = {p.instance: p for p in placed}
+    rects = []
+    wire = tech.rule("Mn_a") / 2
+    half = tech.rule("V1_a") / 2
+    pad = half + tech.rule("Vn_c1")
+    inset = RAIL / 2 - tech.rule("V1_c") - half
+    for terminal, supply in sorted(structure.ties.items()):
+        instance, pin = split_terminal(terminal)
+        place = where[instance]
+        cell = library[place.cell]
+        rect = _placed_rect(place, cell.pins[pin].rect)
+        x = column_x(_column_of((rect[0] + rect[2]) / 2, f"pin {terminal}"))
+        level = 0.0 if supply == "VSS" else HEIGHT
+        rail = _placed_rect(place, (0.0, level, 0.0, level))[1]
+        y = tech.snap(rail + inset if rail < rect[1] else rail - inset)
+        shape = (x - wire, min(y - pad, rect[1]), x + wire, max(y + pad, rect[3]))
+        _clear_of_cell_metal(terminal, shape, rect, place, cell)
+        rects.append(Rect(tech.METAL2, *shape, supply))
+        rects.append(Rect(tech.VIA1, x - half, y - half, x + half, y + half, supply))
+    return rects
+
+
 def _supplies(rects, labels, widths, channel_height):
     """Rails run out to nested Metal1 straps at both ends: the channel's supply inside."""
     half = RAIL / 2
@@ -227,6 +255,7 @@ def route_structure(structure, library, tracks=None):
     rects, labels = [], []
     left_x, right_x = _supplies(rects, labels, widths, channel_height)
     rects += _channel_shapes(route, pins, library, HEIGHT, channel_height, left_x, right_x, ends)
+    rects += _ties(structure, library, placed)
     _nwell_bridge(rects, widths, channel_height)
     wire = tech.rule("Mn_a") / 2
     for port in structure.ports:

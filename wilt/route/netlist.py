@@ -23,12 +23,14 @@ class Structure:
     """Rows of instances, left to right, with nets by terminal ("stage1.Q") and ports.
 
     A port is a net of the same name that leaves the structure at a channel's end.
-    Every instance's VDD and VSS pins are on the structure's VDD and VSS.
+    Every instance's VDD and VSS pins are on the structure's VDD and VSS, and
+    ties hold inputs on a rail ({"stage2.B": "VDD"}).
     """
     name: str
     rows: list
     nets: dict
     ports: list = field(default_factory=list)
+    ties: dict = field(default_factory=dict)
 
     @property
     def instances(self):
@@ -92,20 +94,31 @@ def check(structure, library):
         count = len(set(terminals)) + (net in ports)
         if count < 2:
             raise RouteError(f"{structure.name}: net {net} has one pin ({', '.join(terminals) or net})")
+    for terminal, supply in structure.ties.items():
+        instance, pin = split_terminal(terminal)
+        if supply not in SUPPLIES:
+            raise RouteError(f"{structure.name}: {terminal} is tied to {supply}, not to one of {SUPPLIES}")
+        if instance not in instances or pin not in instances[instance].pins:
+            raise RouteError(f"{structure.name}: tie {terminal} names no pin of an instance")
+        if instances[instance].pins[pin].direction != "INPUT":
+            raise RouteError(f"{structure.name}: tie {terminal} is an output")
+        if terminal in owner:
+            raise RouteError(f"{structure.name}: {terminal} is tied to {supply} and on net {owner[terminal]}")
     for name, cell in instances.items():
         for pin, found in cell.pins.items():
             terminal = f"{name}.{pin}"
-            if found.direction == "INPUT" and terminal not in owner:
+            if found.direction == "INPUT" and terminal not in owner and terminal not in structure.ties:
                 raise RouteError(f"{structure.name}: input {terminal} is on no net")
     return owner
 
 
 # VIEWS
 
-def _node(owner, instance, pin):
+def _node(structure, owner, instance, pin):
     if pin in SUPPLIES:
         return pin
-    return owner.get(f"{instance}.{pin}", f"{instance}_{pin}")
+    terminal = f"{instance}.{pin}"
+    return structure.ties.get(terminal) or owner.get(terminal, f"{instance}_{pin}")
 
 
 def write_spice(structure, library, includes=()):
@@ -116,7 +129,7 @@ def write_spice(structure, library, includes=()):
     lines.append(f".subckt {structure.name} {' '.join(structure.port_order)}")
     for instance in structure.instances:
         cell = library[instance.cell]
-        nodes = " ".join(_node(owner, instance.name, port) for port in cell.ports)
+        nodes = " ".join(_node(structure, owner, instance.name, port) for port in cell.ports)
         lines.append(f"X{instance.name} {nodes} {cell.name}")
     lines += [".ends", ""]
     return "\n".join(lines)
@@ -133,6 +146,12 @@ def port_directions(structure, library):
     return directions
 
 
+def _verilog_node(structure, owner, terminal):
+    if terminal in structure.ties:
+        return "1'b1" if structure.ties[terminal] == "VDD" else "1'b0"
+    return owner.get(terminal, "")
+
+
 def write_verilog(structure, library, summary):
     owner = check(structure, library)
     directions = port_directions(structure, library)
@@ -145,7 +164,7 @@ def write_verilog(structure, library, summary):
     lines += [f"  wire {net};" for net in inner]
     for instance in structure.instances:
         cell = library[instance.cell]
-        connections = ", ".join(f".{pin}({owner.get(f'{instance.name}.{pin}', '')})"
+        connections = ", ".join(f".{pin}({_verilog_node(structure, owner, f'{instance.name}.{pin}')})"
                                 for pin in cell.ports if pin not in SUPPLIES)
         lines.append(f"  {cell.name} {instance.name} ({connections});")
     lines += ["endmodule", ""]
