@@ -8,14 +8,16 @@ from wilt.route.draw import route_structure, write_gds
 from wilt.route.library import read_library
 from wilt.route.netlist import write_spice, write_verilog
 from wilt.structures import STRUCTURES
+from wilt.structures.check import StructureError
 
 ROOT = Path(__file__).resolve().parents[2]
 
 
 def build(name, out, lef, spice, gds):
-    make, summary = STRUCTURES[name]
-    structure = make()
-    library = read_library(sorted({i.cell for i in structure.instances}), lef, spice)
+    make, summary, check = STRUCTURES[name]
+    cells = read_library(sorted(path.stem for path in Path(lef).glob("*.lef")), lef, spice)
+    structure = make({cell.name: cell.width for cell in cells.values()})
+    library = {instance.cell: cells[instance.cell] for instance in structure.instances}
     routed = route_structure(structure, library)
     write_gds(routed, gds, out / "gds" / f"{name}.gds")
     # includes from the project's root, where signoff and the benches run
@@ -27,6 +29,8 @@ def build(name, out, lef, spice, gds):
         path = out / folder / f"{name}.{suffix}"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
+    if check:
+        check(out / "spice" / f"{name}.spice")
     record = {"name": name, "tracks": routed.tracks, "channel_height_um": routed.channel_height,
               "width_um": round(routed.width, 3), "height_um": round(routed.height, 3),
               "nets": routed.nets}
@@ -50,7 +54,7 @@ def main(argv=None):
             return 1
         try:
             routed = build(name, args.out, args.lef, args.spice, args.gds)
-        except RouteError as error:
+        except (RouteError, StructureError) as error:
             print(f"error: {name}: {error}", file=sys.stderr)
             return 1
         print(f"{name:12s} {len(routed.placed):3d} instances  {len(routed.nets):3d} nets  "

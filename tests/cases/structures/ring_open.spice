@@ -1,0 +1,7 @@
+.include cells/spice/wilt_inv_1.spice
+.include cells/spice/wilt_nand2_1.spice
+.subckt ring_open EN VDD VSS
+Xstage0 VDD EN ring0 VDD VSS wilt_nand2_1
+Xstage1 ring0 ring1 VDD VSS wilt_inv_1
+Xstage2 ring1 ring2 VDD VSS wilt_inv_1
+.ends
