@@ -111,6 +111,7 @@ def test_the_table_reads_back_every_point_it_measured(monkeypatch, tmp_path):
     limits = divider.read_toggle_limits(path)
     assert limits == {(process, round(vdd, 4)): found[0] for (process, vdd), found in toggles.items()}
     assert divider.toggle_period("sf", 0.212, path) == toggles["sf", 0.212][0]
+    assert divider.read_toggle_table(path) == ("wilt_dfrbp_1", 0.212, limits)
 
 
 def test_a_point_that_fails_at_the_studys_clock_has_no_limit(monkeypatch, tmp_path):

@@ -96,19 +96,27 @@ def divides(cell, netlist, corner, period, workdir):
 def toggle_limit(cell, netlist, corner, workdir, slow=None):
     """Shortest clock period at which the divider still divides exactly, as (passing, failing).
 
-    The bisection runs between slow and SPAN times less, in log period,
-    TOGGLE_STEPS times. None where the divider fails even at slow.
+    None where the divider fails even at slow, by default SLOWER times the
+    function bench's period.
     """
     slow = slow or SLOWER * period_at(corner, Path(workdir) / "scale")
+    return search_limit(lambda period: divides(cell, netlist, corner, period, workdir), slow,
+                        f"{cell} at {corner.name}")
+
+
+def search_limit(divides_at, slow, what):
+    """(passing, failing) after TOGGLE_STEPS halvings in log period between slow and SPAN times less.
+
+    divides_at(period) runs the bench once. None where it fails even at slow.
+    """
     fast = slow / SPAN
-    if not divides(cell, netlist, corner, slow, workdir):
+    if not divides_at(slow):
         return None
-    if divides(cell, netlist, corner, fast, workdir):
-        raise BenchError(f"{cell} at {corner.name} still divides at {fast:.4g} s, so no limit lies "
-                         f"in the search")
+    if divides_at(fast):
+        raise BenchError(f"{what} still divides at {fast:.4g} s, so no limit lies in the search")
     for _ in range(TOGGLE_STEPS):
         middle = math.sqrt(slow * fast)
-        if divides(cell, netlist, corner, middle, workdir):
+        if divides_at(middle):
             slow = middle
         else:
             fast = middle
@@ -158,7 +166,7 @@ def _lowest_job(cell, netlist, process, workdir):
     return lowest_supply(cell, netlist, process, Path(workdir) / f"lowest_{process}")
 
 
-def _describe_limit(found):
+def describe_limit(found):
     return "fails at the study's clock" if found is None else f"divides down to {found[0] * 1e9:.4g} ns"
 
 
@@ -166,7 +174,7 @@ def _describe_lowest(found):
     return f"works down to {found[0]:.4f} V"
 
 
-def _announce(label, describe):
+def announce(label, describe):
     def done(future):
         if future.cancelled():
             return
@@ -186,20 +194,20 @@ def study(cell, netlist, workdir, jobs):
         lowest = {}
         for process in PROCESSES:
             lowest[process] = pool.submit(_lowest_job, cell, netlist, process, workdir)
-            lowest[process].add_done_callback(_announce(f"lowest supply at {process}", _describe_lowest))
+            lowest[process].add_done_callback(announce(f"lowest supply at {process}", _describe_lowest))
         toggles = {}
         for vdd in SUPPLIES:
             for process in PROCESSES:
                 toggles[process, vdd] = pool.submit(_toggle_job, cell, netlist, process, vdd, workdir)
                 toggles[process, vdd].add_done_callback(
-                    _announce(f"toggle limit at {process} and {vdd:g} V", _describe_limit))
+                    announce(f"toggle limit at {process} and {vdd:g} V", describe_limit))
         lowest = {key: future.result() for key, future in lowest.items()}
         supply = die_lowest_supply(lowest)
         for process in PROCESSES:
             if (process, supply) not in toggles:
                 toggles[process, supply] = pool.submit(_toggle_job, cell, netlist, process, supply, workdir)
                 toggles[process, supply].add_done_callback(
-                    _announce(f"toggle limit at {process} and {supply:g} V, the die's lowest", _describe_limit))
+                    announce(f"toggle limit at {process} and {supply:g} V, the die's lowest", describe_limit))
         return {key: future.result() for key, future in toggles.items()}, lowest
 
 
@@ -232,7 +240,12 @@ def report(cell, toggles, lowest):
 
 def toggle_table(cell, toggles, lowest):
     """The measured points as TOML, one [[limit]] table each, none for a point that fails."""
-    lines = [TABLE_HEADER, f'cell = "{cell}"', f"lowest_supply = {die_lowest_supply(lowest)!r}"]
+    return limit_table(TABLE_HEADER, cell, die_lowest_supply(lowest), toggles)
+
+
+def limit_table(header, cell, supply, toggles):
+    """toggle_table's TOML under its own header line, with the die's lowest supply given."""
+    lines = [header, f'cell = "{cell}"', f"lowest_supply = {supply!r}"]
     for process, vdd in sorted(toggles, key=lambda key: (-key[1], PROCESSES.index(key[0]))):
         found = toggles[process, vdd]
         if found is None:
@@ -250,12 +263,18 @@ def _positive(value):
 
 def read_toggle_limits(path=TOGGLE_LIMITS):
     """{(process, vdd): passing period in seconds}, vdd rounded to 4 decimals."""
+    return read_toggle_table(path)[2]
+
+
+def read_toggle_table(path=TOGGLE_LIMITS):
+    """(cell, die's lowest supply, limits as read_toggle_limits gives them)."""
     path = Path(path)
     try:
         with path.open("rb") as file:
             data = tomllib.load(file)
     except FileNotFoundError:
-        raise BenchError(f"no toggle limit table {path}; make flipflop-study writes it") from None
+        raise BenchError(f"no toggle limit table {path}; make flipflop-study or make ring-toggle "
+                         f"writes it") from None
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise BenchError(f"{path}: not a TOML table: {error}") from None
     if not isinstance(data.get("cell"), str):
@@ -283,7 +302,7 @@ def read_toggle_limits(path=TOGGLE_LIMITS):
         if point in limits:
             raise BenchError(f"{where}: {process} at {vdd:g} V is listed twice")
         limits[point] = float(passing)
-    return limits
+    return data["cell"], float(data["lowest_supply"]), limits
 
 
 def toggle_period(process, vdd, path=TOGGLE_LIMITS):
@@ -295,6 +314,15 @@ def toggle_period(process, vdd, path=TOGGLE_LIMITS):
 
 
 # COMMAND
+
+def parse_point(text):
+    """'tt:1.2' as ('tt', 1.2)."""
+    process, _, vdd = text.partition(":")
+    try:
+        return process, float(vdd)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not PROCESS:VDD") from None
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wilt.divider",
