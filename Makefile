@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all library views extract characterise search-floor liberty-change kit-comparison flipflop flipflop-study netlist block route block-picture structures structures-signoff chain-study route-probes test check-logic pictures signoff check clean
+.PHONY: all library views extract characterise search-floor liberty-change kit-comparison flipflop flipflop-study netlist block route block-picture structures structures-signoff chain-study ring-toggle ring-study ring-count route-probes test check-logic pictures signoff check clean
 
 all: library
 
@@ -100,6 +100,24 @@ chain-study: library structures
 	signoff extract signoff/structures.toml chain
 	$(PYTHON) benches/chain_study.py --report doc/reports/chain_study.txt
 
+# the flip-flop's toggle limit with the clock edge of ring_central's tap and Q loaded by
+# the next divider stage, at the study supplies and the die's lowest at four corners,
+# not in CI (design review 21)
+ring-toggle: extract structures
+	signoff extract signoff/structures.toml ring_central
+	$(PYTHON) -m wilt.ring_toggle --table benches/ring_toggle_limits.toml --report doc/reports/ring_toggle.txt
+
+# ring_central at the study supplies and the die's lowest at four corners, with
+# the stage count that the toggle rule picks; not in CI (design review 25)
+ring-study: library structures
+	signoff extract signoff/structures.toml ring_central
+	$(PYTHON) benches/ring_study.py --table benches/ring_periods.toml --report doc/reports/ring_study.txt
+
+# the whole divide-by-256 count at tt and 1.2 V; not in CI (design review 19)
+ring-count: library structures
+	signoff extract signoff/structures.toml ring_central
+	$(PYTHON) benches/ring_count.py --report doc/reports/ring_count.txt
+
 # ROUTED BLOCK
 # The platform files that route.tcl reads are copied out of the flow's folder.
 FLOW_HOME ?= /opt/orfs/flow
@@ -148,6 +166,8 @@ pictures: library structures
 	done
 	$(KLAYOUT) -zz -r scripts/render.py -rd gds=build/structures/gds/chain.gds -rd png=build/pictures/chain.png \
 	  -rd box=-2,-0.5,38,11 -rd size=1600,440
+	$(KLAYOUT) -zz -r scripts/render.py -rd gds=build/structures/gds/ring_central.gds \
+	  -rd png=build/pictures/ring_central.png -rd box=-2,-0.5,50,11.5 -rd size=1600,360
 
 signoff: characterise route
 	signoff run signoff/wilt.toml

@@ -166,17 +166,22 @@ def environment(names):
     return [os.environ[name] for name in names]
 
 
+def signoff_point():
+    """(header, netlist, run folder, process, vdd) that signoff hands a command bench."""
+    header, netlist, folder, process, vdd = environment(
+        ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_VDD"])
+    try:
+        return header, netlist, folder, process, float(vdd)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is {vdd!r}, not a number") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/chain.py",
                                      description="the chain shifting a pattern, at signoff's corner and supply")
     parser.parse_args(argv)
     try:
-        header, netlist, folder, process, vdd = environment(
-            ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_VDD"])
-        try:
-            vdd = float(vdd)
-        except ValueError:
-            raise BenchError(f"SIGNOFF_VDD is {vdd!r}, not a number") from None
+        header, netlist, folder, process, vdd = signoff_point()
         values = run_point(header, netlist, process, vdd, folder)
     except (BenchError, CharacteriseError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import chain
-from wilt import tech
+from wilt import divider, tech
 from wilt.characterise import CharacteriseError
 from wilt.characterise.bench import models_path
 from wilt.flipflop import BenchError
@@ -19,16 +19,7 @@ JOBS = 3
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", flags=re.IGNORECASE | re.MULTILINE)
 
 
-# POINTS
-
-def parse_point(text):
-    """'tt:1.2' as ('tt', 1.2)."""
-    process, _, vdd = text.partition(":")
-    try:
-        return process, float(vdd)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not PROCESS:VDD") from None
-
+# DECKS
 
 def header(process):
     return f"* {process} at {TEMPERATURE:g} C\n.lib {models_path()} mos_{process}\n.temp {TEMPERATURE!r}\n"
@@ -117,7 +108,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/chain_study.py",
                                      description="the chain bench at the study's supplies and corners")
     parser.add_argument("--netlist", type=Path, default=ROOT / "build" / "extracted" / "chain.spice")
-    parser.add_argument("--points", type=parse_point, nargs="+", metavar="PROCESS:VDD",
+    parser.add_argument("--points", type=divider.parse_point, nargs="+", metavar="PROCESS:VDD",
                         help="default: every corner at every study supply")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "chain_study")
     parser.add_argument("--report", type=Path)

@@ -42,8 +42,11 @@ the path it looked in.
 | `make structures` | routes the test structures from the slices in `build/gds` into `build/structures/gds/`, with their schematics and Verilog models in `build/structures/` (after `make`) |
 | `make structures-signoff` | builds the library and the structures and runs `signoff run signoff/structures.toml` |
 | `make chain-study` | the chain bench at the study supplies and four corners on the extracted chain, into `doc/reports/chain_study.txt` (not in CI) |
+| `make ring-toggle` | the toggle limit of ring_central's first divider stage, clocked through the ring's own stages with Q loaded by the next stage, at the study supplies and the die's lowest at four corners, into `benches/ring_toggle_limits.toml` and `doc/reports/ring_toggle.txt` (not in CI) |
+| `make ring-study` | the ring bench at the study supplies and the die's lowest at four corners on the extracted ring_central, with the stage count the toggle rule picks, into `benches/ring_periods.toml` and `doc/reports/ring_study.txt` (not in CI) |
+| `make ring-count` | the whole divide-by-256 count of the extracted ring_central at tt and 1.2 V, into `doc/reports/ring_count.txt` (not in CI) |
 | `make route-probes` | routes four small structures of one and two rows and runs signoff's `drc` and `lvs` on them (not in CI) |
-| `make pictures` | renders each slice and the chain's left end with `klayout -zz` to `build/pictures/` |
+| `make pictures` | renders each slice and the left ends of the chain and ring_central with `klayout -zz` to `build/pictures/` |
 
 `.ci/run` starts from a clean venv (`make .venv`) and calls `make check`,
 printing each step's time.
