@@ -76,7 +76,7 @@ def main(argv=None):
         ok = first[q] is not None and 1 <= first[q] <= expected // 2 and spans[q] and set(spans[q]) == {expected}
         good = good and ok
         found = sorted(set(spans[q]))
-        text = (f"{len(spans[q])} periods of {found[0]}" if len(found) == 1
+        text = (f"{len(spans[q])} period{'s' if len(spans[q]) > 1 else ''} of {found[0]}" if len(found) == 1
                 else ", ".join(map(str, spans[q])) or "none complete")
         lines.append(f"{number:5d}  {q:8s}  {expected:8d}  {first[q] if first[q] is not None else 'none':>10}  "
                      f"{text}{'' if ok else '  MISS'}")

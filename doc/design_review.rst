@@ -54,14 +54,17 @@ its row in ``signoff/pending``.
        number of inversions and latches.
      - wrong result
      - An even number of stages, at least ten, plus the enable.
-     - inversion count test, with the rings (``plan:structure:ring-inversions``)
+     - ``python -m wilt.structures`` refuses a loop with an even count;
+       ``tests/test_ring.py`` counts the inversions of every ring netlist,
+       with an even case that must be refused
    * - 5
      - A divider sized for 100 kHz at the lowest supply puts hundreds of MHz on
        an analog pad.
      - wrong result
      - Divide by 256 with a divide-by-64 tap for low supplies (row 14); the
        ring at least twice as slow as the flip-flop's toggle limit.
-     - divider ratio test, with the divider (``plan:structure:divider``)
+     - ring_central's rows at 1.2 V and 0.212 V; the divider ratio test
+       waits for the output buffer (``plan:structure:divider-ratio``)
    * - 6
      - OpenROAD's repair and clock-tree steps stop without a buffer cell.
      - blocks sign-off
@@ -144,7 +147,9 @@ its row in ``signoff/pending``.
        from preset states at every study supply and at the die's lowest, and
        a netlist test holds every later stage's D on its own Q_N and its clock
        on the stage before. The toggle margin is held at every study supply.
-     - the divider rows of each ring (``plan:structure:divider``)
+     - ring_central's rows ``ring_divide`` and ``ring_ripple`` at 1.2 V and
+       0.212 V in CI and at the study supplies in ``make ring-study``; the
+       divider netlist test of ``tests/test_ring.py``
    * - 16
      - Third review, flip-flop. A NAND of the master node and RESET_B in the
        master loop with the slave fed from that node makes a set flop, and
@@ -166,8 +171,8 @@ its row in ``signoff/pending``.
      - wrong result
      - Each ring's stage count comes from the flip-flop's toggle table at
        every study supply and the die's lowest, at tt, ss, sf and fs.
-     - the toggle table of ``make flipflop-study`` and the divider rows
-       (``plan:structure:divider``)
+     - the toggle table of ``make ring-toggle``, the stage count of
+       ``make ring-study`` and the row ``ring_toggle_margin``
    * - 18
      - Third review, corners. The kit's flip-flop never captures at sf and
        0.2 V while tt, ss and fs divide there, so rows at tt and ss alone
@@ -218,9 +223,8 @@ its row in ``signoff/pending``.
      - The toggle limit for the ring rule is measured with the clock edge of
        the ring's tap node and Q loaded by the next divider stage's CLK pin
        and wire.
-     - the toggle table and the divider rows of the first ring
-       (``plan:characterise:toggle-ring-edge``, ``plan:structure:ring_central``,
-       ``plan:structure:divider``)
+     - ``make ring-toggle`` (``doc/reports/ring_toggle.txt``) and the row
+       ``ring_toggle_margin``
    * - 22
      - Yosys's default ``abc -liberty`` stops with a segmentation fault in
        ``&nf`` on a design mapped onto the wilt Liberty alone, which holds
@@ -239,8 +243,8 @@ its row in ``signoff/pending``.
      - blocks sign-off
      - Ring nodes must cross below 30 % and above 70 % of VDD in every
        period, and the divider outputs must come within 10 % of both rails.
-     - the ring rows at sf and the die's lowest supply
-       (``plan:structure:ring_central``)
+     - the rows ``ring_swing_low``, ``ring_swing_high`` and
+       ``ring_divider_levels`` at sf and 0.212 V
    * - 24
      - Flip-flop slew. The committed Q rise_transition at typ_1p20V_25C was
        64.5 ps at a 1.62 ns clock and 1 fF, against 25 ps at every sharper
@@ -268,7 +272,9 @@ its row in ``signoff/pending``.
      - CI step times against the budget table. The chain's eight CI points
        took 442 s of the structures' run of 449 s on 2 cores
        (``doc/structures.rst``); ``make chain-study`` runs the study
-       supplies. The rings come with ``plan:structure:ring_central``.
+       supplies. ring_central's eight CI points and its fault are in the
+       same step (``doc/structures.rst``), and ``make ring-study`` runs
+       the study supplies.
    * - 26
      - Characterisation budget. The characterise step took 1,787 s on 2
        cores, 78 % of it in the flip-flop's searches, against 12 minutes.
@@ -288,5 +294,6 @@ its row in ``signoff/pending``.
      - The netlist test also checks every stage's RESET_B and supplies, and
        a row requires every divider output to rise on the first ring edge
        after RESET_B is released.
-     - that row with a planted patch tying one later stage's RESET_B to VSS
-       (``plan:structure:divider``, ``plan:fault:divider-reset``)
+     - the row ``ring_ripple`` with ``tests/faults/divider_reset_tied.patch``,
+       a ``[[fault]]`` of ``signoff/structures.toml``; the divider netlist
+       test of ``tests/test_ring.py``

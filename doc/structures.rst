@@ -195,3 +195,242 @@ At sf and 0.212 V both gave 3.834 %.
 run on 2026-12-20 with four workers took 15 minutes and 59 CPU-minutes.
 All 28 points shifted the pattern with no wrong bit, and the worst level
 was 1.05 % of VDD, at sf and 0.25 V.
+
+Ring_central
+------------
+
+ring_central is the first enable-gated ring. Its loop is one wilt_nand2_1
+with EN, then k stages each of wilt_inv_1, wilt_nand2_1, wilt_aoi21_1 and
+wilt_oaoi211_1 in that repeating order, so it holds 4k + 1 inverting
+stages. Every ring input is the one next to Y in the pull-down, and every
+side input sits at its non-controlling level, tied to a rail (until
+wilt_tiehi and wilt_tielo exist).
+
+==============  ===========  ====================================
+Cell            Ring input   Side inputs
+==============  ===========  ====================================
+wilt_nand2_1    A            B on EN (the enable) or on VDD
+wilt_inv_1      A
+wilt_aoi21_1    A1           A2 on VDD, B1 on VSS
+wilt_oaoi211_1  A            B on VDD, C and D on VSS
+==============  ===========  ====================================
+
+The divider is eight wilt_dfrbp_1 toggle stages. Each has D on its own
+Q_N and its CLK on the previous stage's Q, and the first is clocked from
+the tap, the output of the inverter that splits the ring's width most
+evenly between the rows. All eight clear on RESET_B. A cleared ripple
+divider clocked on Q counts down from zero, so the first rising tap edge
+after reset sets every stage.
+
+=========  =========  ==========================================
+Port       Direction  Net
+=========  =========  ==========================================
+EN         input      the enable stage's B
+RESET_B    input      every divider stage's RESET_B
+DIV64      output     Q of divider stage 6
+DIV256     output     Q of divider stage 8
+VDD, VSS   supply     the rails, through the straps
+=========  =========  ==========================================
+
+Row 0 runs from the enable to the tap inverter and then divider stages 1
+to 4, and row 1 runs back from the right with divider stages 5 to 8 and
+the rest of the ring, so the loop closes at the left end. The router
+draws a tied input as Metal2 in the pin's own column down to a Via1 in the
+inner half of its rail, which keeps it 0.29 um from a branch that the
+other row brings down the same column. ``make pictures`` renders the left
+end to ``build/pictures/ring_central.png``.
+
+.. image:: ../build/pictures/ring_central.png
+
+=========================  ==========================================
+Figure                     Value
+=========================  ==========================================
+Instances                  13 gates and 8 wilt_dfrbp_1, 666 devices
+Nets drawn                 31, every net of the structure netlist
+Ties                       18 side inputs, 9 on each rail
+Channel                    7 tracks, 3.36 um
+Size                       165.44 by 10.92 um, straps and ports included
+Area (signoff ``lvs``)     1,879.4 um²
+Wiring (signoff ``pex``)   454.2 fF
+=========================  ==========================================
+
+These come from ``make structures`` and the signoff run below.
+
+``python -m wilt.structures`` refuses a ring whose loop holds an even
+number of inversions, or whose side inputs hold a stage's output
+(``wilt/structures/check.py``). ``tests/test_ring.py`` checks the
+committed netlist's divider: every stage has D on its own Q_N, RESET_B on
+the divider's reset and the ring's supplies, and DIV64 and DIV256 hang on
+stages 6 and 8. That check stays out of the build, so that the planted
+fault below builds and reaches the ripple row.
+
+Stage count
+-----------
+
+The ring must run at least twice as slow as the first divider stage's
+toggle limit at every study supply and at the die's lowest, at tt, ss, sf
+and fs. ``make ring-toggle`` (``wilt/ring_toggle.py``) measures that limit
+as the ring sees it. A PWL clock with a 2 % edge drives the ring input of
+the aoi21 two stages ahead of the tap, so the tap's edge comes from the
+ring's own oaoi211 and inverter. The tap also carries the next ring stage,
+and Q clocks a second divider stage. All cells are extracted, and each of
+these nets carries the wire capacitance read from the extracted ring. The
+limit is the passing end of eight log-bisection steps. Against the
+sharp-edge table of ``make flipflop-study`` it is 5 to 9 % longer at 1.2 V
+and 0.9 V and lies within 16 % either way below, not the 26 % that design
+review row 21 saw with an inverter driving four inverters.
+
+The period of a ring with k stages of each gate is the enable's tpLH plus
+tpHL and k times one group's, both measured in the same waveform of the
+extracted ring (``benches/ring.py``, ``stage_delays``). The toggle rule in
+``wilt/structures/ring.py`` picks the least k that holds at every point, and
+no fewer than ten gate stages (design review row 4). We first built
+k = 5. Its periods against the ring-edge table put the least margin at
+4.23, at sf and 0.212 V, and the rule picked k = 3 from its delays. The
+ring was rebuilt at k = 3 and both tables measured again on it. The rule
+still picks 3, with its least margin of 2.62 at sf and 0.212 V.
+``tests/test_ring.py`` holds the committed k to the committed tables.
+
+The table comes from ``make ring-toggle`` (``doc/reports/ring_toggle.txt``)
+and ``make ring-study`` (``doc/reports/ring_study.txt``) on the k = 3 ring,
+25 °C, on 2026-12-20. Times are the toggle limit and the ring period.
+
+=========  ======  ===========  ============  ======
+Supply V   Corner  Toggle (ns)  Period (ns)   Margin
+=========  ======  ===========  ============  ======
+1.2        tt      0.4204       1.448         3.44
+1.2        ss      0.5194       1.787         3.44
+1.2        sf      0.4183       1.425         3.41
+1.2        fs      0.4256       1.471         3.46
+0.9        tt      0.9167       3.092         3.37
+0.9        ss      1.272        4.316         3.39
+0.9        sf      0.9267       3.087         3.33
+0.9        fs      0.9185       3.146         3.43
+0.6        tt      5.512        17.95         3.26
+0.6        ss      13.11        41.97         3.20
+0.6        sf      6.38         20.2          3.17
+0.6        fs      5.807        18.52         3.19
+0.45       tt      46.85        148.5         3.17
+0.45       ss      265.8        838.5         3.16
+0.45       sf      78.82        235.3         2.99
+0.45       fs      54.35        157.3         2.89
+0.35       tt      450.1        1,383         3.07
+0.35       ss      3,960        12,278        3.10
+0.35       sf      929.7        2,701         2.91
+0.35       fs      495.8        1,455         2.93
+0.3        tt      1,499        4,565         3.05
+0.3        ss      15,270       46,788        3.06
+0.3        sf      3,102        9,314         3.00
+0.3        fs      1,575        4,761         3.02
+0.25       tt      4,860        14,749        3.03
+0.25       ss      56,880       172,240       3.03
+0.25       sf      10,320       31,542        3.06
+0.25       fs      4,825        15,247        3.16
+0.212      tt      11,620       34,960        3.01
+0.212      ss      148,300      448,700       3.03
+0.212      sf      31,140       81,600        2.62
+0.212      fs      11,050       35,847        3.24
+=========  ======  ===========  ============  ======
+
+All 32 points of the study passed every row below, with no wrong divider
+level, no edge with EN low and no missed ripple. The ring nodes' highest
+minimum was 28.4 % of VDD at sf and 0.212 V, 4.1 % at sf and 0.25 V and
+under 1 % elsewhere. The sum of the stage delays in each waveform lay
+within 0.03 % of the period measured at the tap. The study took about
+four minutes on five workers, 24 to 38 s of CPU a point.
+
+Ring bench
+----------
+
+``benches/ring.py`` is the command of the ``ring`` bench. Signoff runs it
+on the extracted ring once for each corner and supply.
+
+- EN and RESET_B start low. RESET_B rises at 0.3 ring periods and EN at
+  0.6, each in 4 % of a period, about one stage delay. The run goes on
+  5.6 periods after EN, so the tap rises five times.
+- The period comes from ``benches/ring_periods.toml``, which ``make
+  ring-study`` writes. The run takes at most a hundredth of a period a
+  step, with gear integration. Runs of the same bench with half that step
+  read the period 1.1 % shorter at tt and 1.2 V and 0.8 % shorter at sf
+  and 0.212 V.
+- ngspice writes every ring node and divider output, and the bench finds
+  their crossings of VDD/2 by linear interpolation. A period runs from one
+  rising tap edge to the next, and the period figure is the mean of all
+  but the first.
+- A divider stage is read at a tap edge's crossing, before that edge's
+  clock-to-Q. Stage k of a ripple divider that counts down from zero stays
+  high from the first edge until edge 2^(k-1) + 1, so the ripple row reads
+  stage k at that edge, or at the last edge of the run.
+- The toggle limit comes from ``benches/ring_toggle_limits.toml``.
+
+=========================  ========  =========================================
+Row                        Limit     Figure
+=========================  ========  =========================================
+``ring_periods``           min 4     whole ring periods after EN rises
+``ring_swing_low``         max 30    highest minimum of any ring node in any period, % of VDD
+``ring_swing_high``        min 70    lowest maximum of any ring node in any period, % of VDD
+``ring_divider_levels``    max 10    farthest DIV64 or DIV256 from its rail, low before EN and high after the ripple, % of VDD
+``ring_static``            max 0     crossings of VDD/2 on any ring node with EN low
+``ring_divide``            max 0     wrong levels of divider stages 1 and 2 at each tap edge
+``ring_ripple``            max 0     divider stages not high after the first tap edge
+``ring_toggle_margin``     min 2     ring period over the toggle limit
+``ring_period``            printed   ring period, at tt and ss
+=========================  ========  =========================================
+
+Every row runs at 1.2 V and at 0.212 V, at tt, ss, sf and fs; the period
+row is a stretch row at tt and ss only. ``signoff run
+signoff/structures.toml`` in the working checkout on 2026-12-20, on two
+cores (``taskset -c 0,1``), passed whole:
+
+======  ==========  ==========  ======  ==========  ==========  ==========
+Corner  Supply (V)  Period      Margin  Low (%)     High (%)    Div (%)
+======  ==========  ==========  ======  ==========  ==========  ==========
+tt      1.2         1.448 ns    3.44    0.0         102.4       0.008
+ss      1.2         1.787 ns    3.44    0.0         102.7       0.002
+sf      1.2         1.425 ns    3.41    0.0         102.7       0.012
+fs      1.2         1.471 ns    3.46    0.0         102.3       0.007
+tt      0.212       34.96 us    3.01    0.55        101.4       0.35
+ss      0.212       448.7 us    3.03    0.15        101.8       0.21
+sf      0.212       81.60 us    2.62    28.4        100.1       5.76
+fs      0.212       35.85 us    3.24    0.0         100.7       0.16
+======  ==========  ==========  ======  ==========  ==========  ==========
+
+Each point gave five periods, no edge with EN low, no wrong level of the
+first two stages and no missed ripple. The sf corner at 0.212 V stands
+out on every level, as in design review row 23.
+
+We compare the bench's period with two other methods.
+
+- The stage delays measured in the same waveform add up to the period
+  within 0.03 % at every point of the study (``sum ns`` in the report).
+  A stage's output edge is the crossing nearest its input's, since at sf
+  and 0.212 V the enable's and the inverters' outputs cross VDD/2 before
+  their inputs do.
+- ``tests/test_ring.py`` walks the loop through the committed typical
+  Liberty, each stage loaded by the next stage's pin, 2 fF of wire and the
+  flip-flop's CLK at the tap, with each input slew the previous output's.
+  It gives 1.35 ns at tt and 1.2 V against the bench's 1.448 ns, and
+  must agree within 25 %.
+
+Divider count and fault
+-----------------------
+
+``make ring-count`` runs the extracted ring at tt and 1.2 V for 260 ring
+periods after reset (``benches/ring_count.py``). Every stage is judged by
+its own rising edges: the tap must rise exactly 2^k times between two of
+stage k's, and stage k must first rise before its first fall would be due.
+The report is ``doc/reports/ring_count.txt``. Its run on 2026-12-20 saw 273
+rising tap edges, and every stage rose exactly 2^k tap edges apart, DIV64
+over four whole periods and DIV256 over one. Stages 5 to 8 first rose
+after the second tap edge, since the ripple through five stages takes
+longer than a ring period. The run took 1,101 s of CPU.
+
+``tests/faults/divider_reset_tied.patch`` ties divider stage 5's RESET_B to
+VSS in the structure netlist and its committed views. It builds, passes
+``lvs`` against its own schematic, and a ``[[fault]]`` of
+``signoff/structures.toml`` requires ``ring_ripple`` to fail. In the run
+above it failed with four stages missed at all eight points.
+
+The run above took drc 27 s, lvs and pex 13 s each, the spec rows of the
+chain and the ring 536 s and the faults 256 s. The ring fault's rows run
+one point after another.

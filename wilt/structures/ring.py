@@ -36,7 +36,7 @@ SUMMARY = "Enabled ring of the four central gates with its ripple divider, from 
 
 def stage_cells(per_gate=STAGES_PER_GATE):
     """(cell, ring input, ties) of every ring stage, the enable first."""
-    cell, ring_input, enable = ENABLE
+    cell, ring_input, _ = ENABLE
     return [(cell, ring_input, {})] + [gate for _ in range(per_gate) for gate in GATES]
 
 
