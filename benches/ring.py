@@ -145,16 +145,17 @@ def measure(times, waves, nodes, tap, divided, vdd, enable_at, quiet_from):
     """Every figure of one run, from its waveforms."""
     half = vdd / 2
     edges = [t for t in crossings(times, waves[tap], half) if t > enable_at]
-    if len(edges) < 2:
-        raise BenchError(f"the tap {tap} rose {len(edges)} times after EN, so the ring never ran a period")
+    if len(edges) < 3:
+        raise BenchError(f"the tap {tap} rose {len(edges)} times after EN; the ripple needs three")
     windows = list(zip(edges, edges[1:]))
-    low = high = None
+    lows, highs = [], []
     for node in nodes:
         for start, end in windows:
-            inside = (times >= start) & (times <= end)
-            window = waves[node][inside]
-            low = max(low or 0.0, float(window.min()) / vdd * 100)
-            high = min(high if high is not None else 200.0, float(window.max()) / vdd * 100)
+            window = waves[node][(times >= start) & (times <= end)]
+            lows.append(float(window.min()) / vdd * 100)
+            highs.append(float(window.max()) / vdd * 100)
+    # an undershoot below VSS counts as reaching it
+    low, high = max(0.0, max(lows)), min(highs)
     quiet = (times >= quiet_from) & (times <= enable_at)
     disabled = sum(len(crossings(times[quiet], waves[node][quiet], half, rising))
                    for node in nodes for rising in (True, False))
@@ -165,8 +166,6 @@ def measure(times, waves, nodes, tap, divided, vdd, enable_at, quiet_from):
         for stage in range(FIRST_TWO):
             level = level_at(times, waves[divided[stage]], edge)
             errors += (level > half) != bool(expected[stage])
-    if len(edges) < 3:
-        raise BenchError(f"the tap {tap} rose {len(edges)} times after EN; the ripple needs three")
     # Stage k stays high from the first edge until edge 2^(k-1) + 1, so it is
     # read at that edge's crossing, or at the last edge, when the ripple has long settled.
     ripple = [edges[min(1 << stage, len(edges) - 1)] for stage in range(len(divided))]
@@ -174,7 +173,8 @@ def measure(times, waves, nodes, tap, divided, vdd, enable_at, quiet_from):
     outputs = [(q, at) for q, at in zip(divided, ripple) if q in OUTPUTS.values()]
     distance = max([level_at(times, waves[q], enable_at) / vdd * 100 for q, _ in outputs]
                    + [(vdd - level_at(times, waves[q], at)) / vdd * 100 for q, at in outputs])
-    intervals = numpy.diff(edges[1:]) if len(edges) > 2 else numpy.diff(edges)
+    # the first period starts the ring from rest
+    intervals = numpy.diff(edges[1:])
     return {"periods": len(windows), "swing_low_pct": low, "swing_high_pct": high,
             "divider_level_pct": distance, "edges_disabled": disabled, "divide_errors": errors,
             "ripple_misses": misses, "period_ns": float(numpy.mean(intervals)) * 1e9}

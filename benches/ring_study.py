@@ -53,7 +53,7 @@ def run(netlist, process, vdd, folder, estimate, toggles):
     (folder / "header.spice").write_text(header(process))
     local = standalone(netlist, folder / f"{ring.CELL}.spice")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for attempt in range(2):
+    for _ in range(2):
         values, (times, waves, nodes) = ring.run_point(folder / "header.spice", local, process, vdd,
                                                        folder, estimate, toggles)
         period = values["period_ns"] * 1e-9
