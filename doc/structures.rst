@@ -254,7 +254,7 @@ Area (signoff ``lvs``)     1,879.4 um²
 Wiring (signoff ``pex``)   454.2 fF
 =========================  ==========================================
 
-These come from ``make structures`` and the signoff run below.
+These come from ``make structures`` and the clean-clone run below.
 
 ``python -m wilt.structures`` refuses a ring whose loop holds an even
 number of inversions, or whose side inputs hold a stage's output
@@ -378,21 +378,20 @@ Row                        Limit     Figure
 =========================  ========  =========================================
 
 Every row runs at 1.2 V and at 0.212 V, at tt, ss, sf and fs; the period
-row is a stretch row at tt and ss only. ``signoff run
-signoff/structures.toml`` in the working checkout on 2026-12-20, on two
-cores (``taskset -c 0,1``), passed whole:
+row is a stretch row at tt and ss only. ``.ci/run`` on a clean clone of
+5af0498 on two cores (``taskset -c 0,1``) passed the structures whole:
 
 ======  ==========  ==========  ======  ==========  ==========  ==========
 Corner  Supply (V)  Period      Margin  Low (%)     High (%)    Div (%)
 ======  ==========  ==========  ======  ==========  ==========  ==========
-tt      1.2         1.448 ns    3.44    0.0         102.4       0.008
-ss      1.2         1.787 ns    3.44    0.0         102.7       0.002
-sf      1.2         1.425 ns    3.41    0.0         102.7       0.012
-fs      1.2         1.471 ns    3.46    0.0         102.3       0.007
-tt      0.212       34.96 us    3.01    0.55        101.4       0.35
-ss      0.212       448.7 us    3.03    0.15        101.8       0.21
-sf      0.212       81.60 us    2.62    28.4        100.1       5.76
-fs      0.212       35.85 us    3.24    0.0         100.7       0.16
+tt      1.2         1.447 ns    3.44    0.0         102.5       0.010
+ss      1.2         1.786 ns    3.44    0.0         102.6       0.003
+sf      1.2         1.424 ns    3.40    0.0         102.5       0.014
+fs      1.2         1.470 ns    3.45    0.0         102.5       0.008
+tt      0.212       34.94 us    3.01    0.55        101.5       0.36
+ss      0.212       448.5 us    3.02    0.15        101.9       0.22
+sf      0.212       81.57 us    2.62    28.4        100.1       5.97
+fs      0.212       35.83 us    3.24    0.0         100.7       0.16
 ======  ==========  ==========  ======  ==========  ==========  ==========
 
 Each point gave five periods, no edge with EN low, no wrong level of the
@@ -409,8 +408,8 @@ We compare the bench's period with two other methods.
 - ``tests/test_ring.py`` walks the loop through the committed typical
   Liberty, each stage loaded by the next stage's pin, 2 fF of wire and the
   flip-flop's CLK at the tap, with each input slew the previous output's.
-  It gives 1.35 ns at tt and 1.2 V against the bench's 1.448 ns, and
-  must agree within 25 %.
+  It gives 1.35 ns at tt and 1.2 V against 1.448 ns in the committed
+  study table, and must agree within 25 %.
 
 Divider count and fault
 -----------------------
@@ -428,9 +427,8 @@ longer than a ring period. The run took 1,101 s of CPU.
 ``tests/faults/divider_reset_tied.patch`` ties divider stage 5's RESET_B to
 VSS in the structure netlist and its committed views. It builds, passes
 ``lvs`` against its own schematic, and a ``[[fault]]`` of
-``signoff/structures.toml`` requires ``ring_ripple`` to fail. In the run
-above it failed with four stages missed at all eight points.
-
-The run above took drc 27 s, lvs and pex 13 s each, the spec rows of the
-chain and the ring 536 s and the faults 256 s. The ring fault's rows run
-one point after another.
+``signoff/structures.toml`` requires ``ring_ripple`` to fail. In the
+clean-clone run of 5af0498 it failed with four stages missed at all eight
+points, and the structures step took 824 s of its 900: drc 86 s, lvs and
+pex 6 s each, the spec rows of the chain and the ring 587 s and the
+faults 235 s. The ring fault's rows run one point after another.
