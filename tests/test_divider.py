@@ -1,4 +1,5 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -208,19 +209,31 @@ def liberty_middle_of_edge(text, cell):
     return max(delays) + max(setups), 2 * max(pulses)
 
 
+def committed_bracket(process, vdd):
+    """(passing, failing) of the committed search at one point."""
+    with divider.TOGGLE_LIMITS.open("rb") as file:
+        entries = tomllib.load(file)["limit"]
+    (found,) = [(e["passing"], e["failing"]) for e in entries if (e["process"], e["vdd"]) == (process, vdd)]
+    return found
+
+
 def test_toggle_limit_at_1p2_v_is_near_the_hand_estimate(tmp_path):
+    """The committed search's two ends, run again, and the passing one against the estimate.
+
+    The whole search took a minute of the test step's budget.
+    """
     liberty = (ROOT / "cells" / "lib" / "wilt_typ_1p20V_25C.lib").read_text()
     through, phases = liberty_middle_of_edge(liberty, "wilt_dfrbp_1")
     estimate = max(through, phases) * 1e-9
-    found = divider.toggle_limit("wilt_dfrbp_1", NETLIST, TYPICAL, tmp_path)
-    assert found is not None
-    passing, _ = found
+    passing, failing = committed_bracket("tt", 1.2)
+    assert divider.divides("wilt_dfrbp_1", NETLIST, TYPICAL, passing, tmp_path)
+    assert not divider.divides("wilt_dfrbp_1", NETLIST, TYPICAL, failing, tmp_path)
     assert estimate / 2 < passing < 2 * estimate, (passing, estimate)
 
 
 # The lowest working supply at tt from the study (function bench and divider
-# together) against the divider alone, bisected the same way. The divider
-# alone may work a little lower, since it holds nothing for 100 periods.
+# together) against the divider alone. The divider alone may work a little
+# lower, since it holds nothing for 100 periods.
 
 def committed_lowest(process):
     report = (ROOT / "doc" / "reports" / "flipflop_study.txt").read_text()
@@ -229,6 +242,9 @@ def committed_lowest(process):
 
 
 def test_lowest_supply_at_tt_is_near_the_divider_alone(tmp_path):
+    """The divider alone works at the study's lowest supply and fails five
+    bisection steps below it, where a bisection of the divider alone (a
+    minute of the test step's budget) would have to end within four."""
     study = committed_lowest("tt")
     low, high = divider.LOWEST_RANGE
     step = (high - low) / 2 ** divider.LOWEST_STEPS
@@ -238,13 +254,6 @@ def test_lowest_supply_at_tt_is_near_the_divider_alone(tmp_path):
         return divider.divides("wilt_dfrbp_1", NETLIST, corner,
                                divider.SLOWER * divider.period_at(corner, tmp_path / "scale"), tmp_path)
 
-    assert divides_at(high) and not divides_at(low)
-    for _ in range(divider.LOWEST_STEPS):
-        middle = (low + high) / 2
-        if divides_at(middle):
-            high = middle
-        else:
-            low = middle
     # the report prints four decimals
-    assert high <= study + 5e-5
-    assert study - high <= 4 * step, (study, high)
+    assert divides_at(study + 5e-5)
+    assert not divides_at(study - 5 * step)
