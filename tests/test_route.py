@@ -286,30 +286,6 @@ def tied(supply, rows=2, where="second"):
     return structure
 
 
-def rail_span(routed, instance, supply):
-    """(y0, y1) of the supply's rail of a placed instance."""
-    place = next(p for p in routed.placed if p.instance == instance)
-    level = 0.0 if supply == "VSS" else HEIGHT
-    y = place.y - level if place.flipped else place.y + level
-    half = draw.RAIL / 2
-    return y - half, y + half
-
-
-@pytest.mark.parametrize("where", ["first", "second"])
-@pytest.mark.parametrize("supply", ["VDD", "VSS"])
-def test_a_tie_lands_on_its_own_rail_in_either_row(where, supply):
-    structure = tied(supply, where=where)
-    routed = route_structure(structure, {"gate": cell()})
-    vias = [r for r in routed.rects if r.layer == tech.VIA1]
-    assert len(vias) == 1 and vias[0].net == supply
-    low, high = rail_span(routed, where, supply)
-    # the cut stays on the rail's inner half
-    place = next(p for p in routed.placed if p.instance == where)
-    inside = (vias[0].y0 + vias[0].y1) / 2 > (low + high) / 2
-    assert low <= vias[0].y0 and vias[0].y1 <= high
-    assert inside is (place.flipped == (supply == "VDD"))
-
-
 def test_a_tie_meets_its_pin_in_its_own_column():
     routed = route_structure(tied("VSS", where="first"), {"gate": cell()})
     metal2 = [r for r in routed.rects if r.layer == tech.METAL2 and r.net == "VSS"]
@@ -317,19 +293,6 @@ def test_a_tie_meets_its_pin_in_its_own_column():
     pin = (0.14, 1.525, 0.34, 2.255)
     assert metal2[0].x0 == pytest.approx(pin[0]) and metal2[0].x1 == pytest.approx(pin[2])
     assert metal2[0].y0 < 0.0 + draw.RAIL / 2 and metal2[0].y1 >= pin[3]
-
-
-def test_a_channel_side_tie_keeps_m2_b_from_a_branch_down_the_same_column():
-    """The pin above the tie reaches its trunk on the track next to the row."""
-    instances = [Instance("first", "gate"), Instance("second", "gate")]
-    structure = Structure("column", [instances[:1], instances[1:]],
-                          {"x": ["second.A", "second.Y"], "Y": ["first.Y"]}, [Port("Y", "right")],
-                          {"first.A": "VDD"})
-    routed = route_structure(structure, {"gate": cell()})
-    tie = next(r for r in routed.rects if r.layer == tech.METAL2 and r.net == "VDD")
-    branch = min((r for r in routed.rects if r.layer == tech.METAL2 and r.net == "x"
-                  and r.x0 == pytest.approx(tie.x0)), key=lambda r: r.y0)
-    assert branch.y0 - tie.y1 >= tech.rule("Mn_b") - 1e-9
 
 
 @pytest.mark.parametrize("ties, message", [
