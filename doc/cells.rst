@@ -81,10 +81,12 @@ Timing against the kit
 ``make kit-comparison`` extracts sg13g2_inv_1 and sg13g2_nand2_1 with
 ``signoff extract`` and characterises them with our tool beside
 wilt_inv_1 and wilt_nand2_1, at typ_1p20V_25C, on the same grid. The table
-is the report of its run on 2026-12-19, committed beside this note, pin A to
-Y at an input slew of 0.06 ns and a load of 0.015 pF. Leakage is the mean
-over the input states, and energy is rise_power plus fall_power at that
-point.
+is the report committed beside this note, pin A to Y at an input slew of
+0.06 ns and a load of 0.015 pF. It comes from ``python -m
+wilt.characterise.compare`` (the last step of ``make kit-comparison``) on
+four cores on 2026-12-20, with the present characteriser, and no figure
+differs from the run of 2026-12-19. Leakage is the mean over the input
+states, and energy is rise_power plus fall_power at that point.
 
 ================  ==========  =========  =========  =========  =========  =========  ==========  =========
 Cell              Area (um²)  Rise (ps)  Fall (ps)  Slew rise  Slew fall  C(A) (fF)  Leak (pW)   E (fJ)

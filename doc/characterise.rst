@@ -86,18 +86,20 @@ again when they are done.
 The characteriser prints a line as each cell finishes at a corner, with the
 runs done against those planned, the CPU seconds of its runs and the time
 since the runs started. For the committed libraries, ``python -m
-wilt.characterise`` on two cores (``taskset -c 0,1``) gave these lines in
-610 s. The flip-flop's extra runs are output edges repeated with
-breakpoints, and no search left its narrow range.
+wilt.characterise`` on four cores (``taskset -c 4-7``) on 2026-12-20 gave
+these lines in 409 s, with other jobs on the machine's other cores. The
+libraries before them took 610 s on two cores (``taskset -c 0,1``). The
+flip-flop's extra runs are output edges repeated with breakpoints, and no
+search left its narrow range.
 
 ==============  ===============  ===============  ===============  ===============
 Cell            Runs, typical    CPU-s, typical   Runs, slow       CPU-s, slow
 ==============  ===============  ===============  ===============  ===============
 wilt_inv_1      26 of 26         3                26 of 26         3
-wilt_nand2_1    51 of 51         10               51 of 51         10
-wilt_aoi21_1    126 of 126       37               126 of 126       42
-wilt_oaoi211_1  251 of 251       110              251 of 251       132
-wilt_dfrbp_1    665 of 639       443              664 of 639       428
+wilt_nand2_1    51 of 51         11               51 of 51         11
+wilt_aoi21_1    126 of 126       45               126 of 126       45
+wilt_oaoi211_1  251 of 251       137              251 of 251       128
+wilt_dfrbp_1    665 of 639       517              664 of 639       522
 ==============  ===============  ===============  ===============  ===============
 
 A run that fails to converge, loses a measurement or misses a limit stops
@@ -128,6 +130,10 @@ Leakage                12 states of CLK, D, RESET_B and Q, from an operating poi
 Internal energy        each capture's energy split evenly between Q and Q_N, likewise each clear; CLK, D and RESET_B carry the energy of their edges that move no output
 =====================  ===========================================================
 
+- A clear's energy is the greatest over the four CLK and D states, as its
+  delays are the slowest. At the slowest RESET_B edges the four delays lie
+  within 3 ps of each other, so an energy that went with the slowest state
+  jumped between runs.
 - A constraint is met when Q passes half the swing no later than 1.1 times
   the clock-to-Q delay of that edge after the clock's 50 % crossing, and
   ends within 1 % of its rail. For removal Q must stay under 10 % of the
@@ -188,17 +194,24 @@ or 0.5 ps, constraints and pulse widths within one last step of the
 earlier search or 2 ps, and capacitance, leakage and energy within 1 %.
 Each value outside its tolerance needs a reason in
 ``doc/reports/liberty_change_reasons.toml``, and a reason that matches no
-such value is an error too. Against the libraries before the present
-benches, every gate value stayed within tolerance. The flip-flop's changes
-are these.
+such value is an error too.
+
+The committed report compares the libraries of the run above with those at
+commit 4899045. Only the clear's energy moved, in Q's ``fall_power`` and
+Q_N's ``rise_power`` against RESET_B, now that it takes the greatest of the
+four states. It rose at 21 of the 25 points at typ_1p20V_25C, by up to
+77.8 %, and at 22 at slow_1p08V_125C, by up to 69.7 %. No other value
+changed.
+
+Against the libraries before the present benches (commit 72125c9), every
+gate value stayed within tolerance. The flip-flop's changes were these.
 
 - Slews at the two slowest clock and RESET_B edges and the lower loads fell
   by up to 52 ps, where the old step followed the input ramp.
 - The clear delays at the slowest RESET_B edge and 1 fF rose by 1.0 and
   1.5 % at typ_1p20V_25C, for the same step.
-- RESET_B's energy at the slowest edge moved by up to 52 %, because it goes
-  with Q's slowest CLK and D state, and there the four states lie within
-  3 ps of each other while their energies differ by up to 1.7 times.
+- RESET_B's energy at the slowest edge moved by up to 52 %, since it then
+  went with Q's slowest CLK and D state.
 - CLK's energy at the slowest clock moved by up to 2.4 % with the finer
   steps across the output edges.
 - Constraints and pulse widths moved by up to 13.3 ps with the searches'

@@ -174,6 +174,24 @@ def test_capacitance_leakage_and_energy_within_one_percent(tmp_path, old, past, 
     assert outside(tmp_path, edit(LIBRARY, old, inside)) == []
 
 
+# Each change below is the tolerance in six digits, which comes out a hair
+# above it in floating point.
+@pytest.mark.parametrize("old, exact, past, expected", [
+    # 1 % of 250 ps, up and down
+    ('"0.004, 0.25"', '"0.004, 0.2525"', '"0.004, 0.252501"', f"{RISE} (0.02, 0.05)"),
+    ('"0.004, 0.25"', '"0.004, 0.2475"', '"0.004, 0.247499"', f"{RISE} (0.02, 0.05)"),
+    # 1 % of 3.1 fJ
+    ('"0.0031, 0.0032"', '"0.003131, 0.0032"', '"0.00313101, 0.0032"',
+     "wilt_inv_1/Y/A rise_power internal_power (0.02, 0.001)"),
+    # the 2 ps floor, above the step of 1.70 ps
+    ('"0.062, 0.3"', '"0.064, 0.3"', '"0.064001, 0.3"', f"{SETUP} (0.18, 0.02)"),
+], ids=["delay up", "delay down", "energy", "setup floor"])
+def test_a_change_of_exactly_the_tolerance_holds_and_one_just_past_it_does_not(tmp_path, old, exact, past,
+                                                                               expected):
+    assert outside(tmp_path, edit(LIBRARY, old, exact)) == []
+    assert outside(tmp_path, edit(LIBRARY, old, past)) == [expected]
+
+
 @pytest.mark.parametrize("first, second, relative, absolute", [
     # +0.88 % and +2.2 ps beside -0.87 % and -2.7 ps
     ('"0.004, 0.2522"', '"0.03, 0.3073"', (0, 1), (1, 1)),

@@ -1,6 +1,7 @@
 import math
 import re
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -111,8 +112,21 @@ def test_input_charge_of_wrong_sign_is_refused(name, charge, edge):
     ("rise_energy", 6.588e-15),
 ])
 def test_energy_is_less_leakage_and_load(name, energy):
-    # window 1.3 ns, input at 50 % after 0.15 ns
-    assert arc_figures(inverter_point(), arc_values(), LEAKAGE)[name] == pytest.approx(energy)
+    # window 1.3 ns, input at 50 % after 0.15 ns; in fJ, as approx's 1e-12 floor would pass any energy
+    assert arc_figures(inverter_point(), arc_values(), LEAKAGE)[name] * 1e15 == pytest.approx(energy * 1e15)
+
+
+@pytest.mark.parametrize("sense", ["negative_unate", "positive_unate"])
+def test_the_load_charge_comes_off_the_rising_output_only(sense):
+    # without leakage each energy is VDD times the supply's charge, 5 fC on the input's rise and 25 fC on its fall
+    point = replace(inverter_point(), sense=sense)
+    up, down = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+    levels = {"rise": VDD, "fall": 0.0}
+    found = arc_figures(point, arc_values(out_up=levels[up], out_down=levels[down]), (0.0, 0.0))
+    expected = {up: VDD * 5e-15, down: VDD * 25e-15}
+    expected["rise"] -= point.load * 1e-12 * VDD ** 2
+    for edge in ("rise", "fall"):
+        assert found[f"{edge}_energy"] * 1e15 == pytest.approx(expected[edge] * 1e15), edge
 
 
 # CORNERS

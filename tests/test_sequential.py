@@ -248,18 +248,70 @@ def test_the_walked_deck_leaves_d_at_its_state():
     assert final == {number: data * VDD for number, (_, data, _, _) in enumerate(sequential.LEAKAGE_STATES)}
 
 
-@pytest.mark.parametrize("level, message", [(0.5, "should hold Q = 1"), (VDD, "draws")])
-def test_a_leakage_state_off_its_rail_or_drawing_nothing_is_refused(level, message):
+def leakage_values(vdd):
+    """Values of a leakage run in which every state holds its Q exactly and draws 1 nA."""
     values = {}
     for number, state in enumerate(sequential.LEAKAGE_STATES):
-        values.update({f"supply{number}": 1e-9, f"inputs{number}": 0.0,
-                       f"level{number}": state[3] * VDD})
+        values.update({f"supply{number}": 1e-9, f"inputs{number}": 0.0, f"level{number}": state[3] * vdd})
+    return values
+
+
+@pytest.mark.parametrize("level, message", [(0.5, "should hold Q = 1"), (VDD, "draws")])
+def test_a_leakage_state_off_its_rail_or_drawing_nothing_is_refused(level, message):
+    values = leakage_values(VDD)
     target = sequential.LEAKAGE_STATES.index((1, 1, 1, 1))
     values[f"level{target}"] = level
     if message == "draws":
         values[f"supply{target}"] = -1e-12
     with pytest.raises(CharacteriseError, match=message):
         sequential.leakage_figures(RUN, values)
+
+
+# LOW SUPPLY
+# Each settled-level guard is a share of the supply. At 0.35 V a guard scaled
+# by 1 / VDD in place of VDD would let Q sit eight times as far off its rail.
+
+LOW = sequential.Run("wilt_dfrbp_1", "unused.spice", sequential.PORTS, Corner("low", "tt", 0.35, 25.0), 1.0,
+                     0.001, 0.18)
+LOW_VDD = LOW.corner.vdd
+# just past and just inside the guard, in shares of the supply
+OFF, NEAR = 1.2 * sequential.SETTLED, 0.8 * sequential.SETTLED
+
+
+@pytest.mark.parametrize("state", [(1, 1, 1, 1), (0, 0, 0, 0)], ids=["Q high", "Q low"])
+@pytest.mark.parametrize("share, refused", [(OFF, True), (NEAR, False)], ids=["off", "near"])
+def test_a_leakage_state_is_held_to_a_share_of_a_low_supply(state, share, refused):
+    values = leakage_values(LOW_VDD)
+    target = sequential.LEAKAGE_STATES.index(state)
+    values[f"level{target}"] = abs(state[3] - share) * LOW_VDD
+    if refused:
+        with pytest.raises(CharacteriseError, match=f"should hold Q = {state[3]}"):
+            sequential.leakage_figures(LOW, values)
+    else:
+        assert len(sequential.leakage_figures(LOW, values)) == len(sequential.LEAKAGE_STATES)
+
+
+@pytest.mark.parametrize("rail", [1, 0], ids=["high", "low"])
+@pytest.mark.parametrize("share, refused", [(OFF, True), (NEAR, False)], ids=["off", "near"])
+def test_an_edge_is_held_to_a_share_of_a_low_supply(rail, share, refused):
+    values = {"q_held": abs(rail - share) * LOW_VDD, **EDGE}
+    if refused:
+        with pytest.raises(CharacteriseError, match="q_held is"):
+            sequential.checked_edges(LOW, values, (("q_held", rail),), ("q_clear",), "case")
+    else:
+        assert sequential.checked_edges(LOW, values, (("q_held", rail),), ("q_clear",), "case") == EDGE
+
+
+@pytest.mark.parametrize("share, met", [(OFF, False), (NEAR, True)], ids=["off", "near"])
+def test_a_search_cycle_is_held_to_a_share_of_a_low_supply(share, met):
+    cycles = {"setup_rise": {"due0": LOW_VDD, "last0": (1 - share) * LOW_VDD},
+              "hold_rise": {"due0": 0.0, "last0": share * LOW_VDD},
+              "removal": {"peak0": 0.0, "last0": share * LOW_VDD}}
+    for kind, values in cycles.items():
+        assert sequential.verdicts(LOW, search(kind), values, 1) == [met], kind
+    # removal's peak may reach ten times the guard
+    peak = {"peak0": 10 * share * LOW_VDD, "last0": 0.0}
+    assert sequential.verdicts(LOW, search("removal"), peak, 1) == [met], "removal peak"
 
 
 # NETLISTS
@@ -358,28 +410,48 @@ def test_reset_release_energy_holds_with_three_times_the_room(tmp_path, monkeypa
         sides = [(side, sequential.clear_run(simulate_deck, typical_run(), 0.18, side, models_path()))
                  for side in sequential.CLEAR_SIDES]
     _, figures = worst(sides, "q_clear_delay")
-    assert figures["release_energy"] == pytest.approx(listed, rel=0.25)
+    # in fJ, as approx's 1e-12 floor would pass any energy in J
+    assert figures["release_energy"] * 1e15 == pytest.approx(listed * 1e15, rel=0.25)
     assert abs(figures["clear_energy"]) > 2 * abs(listed), "the clear moves both outputs and costs more"
 
 
 # SLOWEST CLEAR
 
-@pytest.mark.parametrize("sides", [((0, 0), (1, 0)), ((1, 0), (0, 0))])
-def test_each_clear_edge_takes_its_slowest_side_state_in_either_order(sides, monkeypatch):
+def cleared(figures, sides, monkeypatch):
+    """The clear figures that register_figures gives one point whose side states are sides, in order."""
     from wilt.characterise.corners import Grid
     from wilt.characterise.library import register_figures
-    # CLK=0 D=0 is slower to Q, CLK=1 D=0 to Q_N
-    figures = {(0, 0): {"q_clear_delay": 150e-12, "qn_clear_delay": 230e-12, "clear_energy": 1.0},
-               (1, 0): {"q_clear_delay": 140e-12, "qn_clear_delay": 300e-12, "clear_energy": 2.0}}
     results = {("typ", "ff", "capture", 0, 0): {}}
     for side in sides:
         results["typ", "ff", "clear", 0, 0, side] = figures[side]
     monkeypatch.setattr(sequential, "CLEAR_SIDES", sides)
     _, clears = register_figures(results, Corner("typ", "tt", 1.2, 25.0), Register("ff", "x", 1.0),
                                  Grid((0.1,), (0.001,)))
-    assert clears[0, 0]["q_clear_delay"] == 150e-12
-    assert clears[0, 0]["qn_clear_delay"] == 300e-12
-    assert clears[0, 0]["clear_energy"] == 1.0, "the energy goes with Q's edge"
+    return clears[0, 0]
+
+
+@pytest.mark.parametrize("sides", [((0, 0), (1, 0)), ((1, 0), (0, 0))])
+def test_each_clear_edge_takes_its_slowest_side_state_in_either_order(sides, monkeypatch):
+    # CLK=0 D=0 is slower to Q, CLK=1 D=0 to Q_N
+    figures = {(0, 0): {"q_clear_delay": 150e-12, "qn_clear_delay": 230e-12, "clear_energy": 1.0},
+               (1, 0): {"q_clear_delay": 140e-12, "qn_clear_delay": 300e-12, "clear_energy": 2.0}}
+    found = cleared(figures, sides, monkeypatch)
+    assert found["q_clear_delay"] == 150e-12
+    assert found["qn_clear_delay"] == 300e-12
+
+
+# CLK=0 D=1 is slowest to neither output but costs the most
+CLEAR_ENERGIES = {
+    (0, 0): {"q_clear_delay": 150e-12, "qn_clear_delay": 230e-12, "clear_energy": 20e-15},
+    (1, 0): {"q_clear_delay": 140e-12, "qn_clear_delay": 300e-12, "clear_energy": 10e-15},
+    (0, 1): {"q_clear_delay": 149e-12, "qn_clear_delay": 229e-12, "clear_energy": 34e-15},
+}
+
+
+@pytest.mark.parametrize("sides", [tuple(CLEAR_ENERGIES), tuple(reversed(CLEAR_ENERGIES))],
+                         ids=["forward", "reversed"])
+def test_the_clear_takes_the_greatest_energy_of_its_side_states(sides, monkeypatch):
+    assert cleared(CLEAR_ENERGIES, sides, monkeypatch)["clear_energy"] == 34e-15
 
 
 # TIME STEP OF THE DELAY DECKS

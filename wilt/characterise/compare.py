@@ -23,9 +23,11 @@ def kit_area(name):
     lef = tech.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
     if not lef.is_file():
         raise CharacteriseError(f"no kit cell LEF at {lef}")
-    found = re.search(rf"^MACRO {re.escape(name)}\n.*?^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;",
+    # the cell's own SIZE, not the next macro's
+    macro = re.search(rf"^MACRO {re.escape(name)}[ \t]*\n(.*?)^END {re.escape(name)}[ \t]*$",
                       lef.read_text(), flags=re.MULTILINE | re.DOTALL)
-    if not found or f"END {name}" not in lef.read_text():
+    found = macro and re.search(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", macro.group(1), flags=re.MULTILINE)
+    if not found:
         raise CharacteriseError(f"{name} has no SIZE in {lef}")
     return round(float(found.group(1)) * float(found.group(2)), 4)
 

@@ -204,7 +204,9 @@ def register_figures(results, corner, subject, table_grid, rows=None):
     """Capture figures at each point, and the clear figures of the slowest side state there.
 
     Each output's clear edge takes the side state whose delay to it is greatest,
-    and its slew and energy go with it. rows limits the slews read to those done.
+    and its slew goes with it. The clear's energy is the greatest over the side
+    states, since their delays at the slowest RESET_B edges lie within 3 ps and
+    the pick among them would be chance. rows limits the slews read to those done.
     """
     captures, clears = {}, {}
     for i in (range(len(table_grid.slews)) if rows is None else rows):
@@ -214,7 +216,9 @@ def register_figures(results, corner, subject, table_grid, rows=None):
                      for side in sequential.CLEAR_SIDES]
             _, q = worst(sides, "q_clear_delay")
             _, q_n = worst(sides, "qn_clear_delay")
-            clears[i, j] = dict(q, **{key: value for key, value in q_n.items() if key.startswith("qn_")})
+            _, costliest = worst(sides, "clear_energy")
+            clears[i, j] = dict(q, **{key: value for key, value in q_n.items() if key.startswith("qn_")},
+                                clear_energy=costliest["clear_energy"])
     return captures, clears
 
 
