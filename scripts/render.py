@@ -10,25 +10,79 @@ COLOURS = {
 # power straps outlined only, so the signal routing shows through
 OUTLINED = {(126, 0), (134, 0), (189, 4)}
 
+# PIN NAMES
+# The labels on purpose 25 are drawn as polygons of KLayout's stroke font on a
+# white halo, since its screen font stays a few pixels high at any zoom.
+LABEL_PURPOSE = 25
+# um
+LABEL_HEIGHT = 0.2
+HALO = 0.04
+# layers of this render only, never written back
+LABEL_LAYER = pya.LayerInfo(1025, 0)
+HALO_LAYER = pya.LayerInfo(1025, 1)
+
+# FRAME
+# um
+MARGIN = 0.3
+PIXELS_PER_UM = 200
+LARGEST = 4000
+
+
+def draw_labels(layout, cell):
+    generator = pya.TextGenerator.default_generator()
+    capital = generator.text("X", layout.dbu).bbox().height() * layout.dbu
+    texts = pya.Region()
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype != LABEL_PURPOSE:
+            continue
+        shapes = cell.begin_shapes_rec(index)
+        shapes.shape_flags = pya.Shapes.STexts
+        while not shapes.at_end():
+            label = shapes.shape().text.transformed(shapes.trans())
+            glyphs = generator.text(label.string, layout.dbu, LABEL_HEIGHT / capital)
+            centre = glyphs.bbox().center()
+            texts += glyphs.moved(label.x - centre.x, label.y - centre.y)
+            shapes.next()
+    texts.merge()
+    halo = int(round(HALO / layout.dbu))
+    cell.shapes(layout.layer(HALO_LAYER)).insert(texts.sized(halo))
+    cell.shapes(layout.layer(LABEL_LAYER)).insert(texts)
+
+
+def add_layer(view, index, layer, colour, dither):
+    node = pya.LayerPropertiesNode()
+    node.source = f"{layer.layer}/{layer.datatype}@{index + 1}"
+    node.fill_color = colour
+    node.frame_color = colour
+    node.dither_pattern = dither
+    view.insert_layer(view.end_layers(), node)
+
+
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
 index = view.load_layout(gds, False)
 layout = view.cellview(index).layout()
+top = view.cellview(index).cell
+draw_labels(layout, top)
 for (layer, datatype), colour in COLOURS.items():
-    node = pya.LayerPropertiesNode()
-    node.source = f"{layer}/{datatype}@{index + 1}"
-    node.fill_color = colour
-    node.frame_color = colour
-    node.dither_pattern = 0 if (layer, datatype) in ((6, 0), (19, 0)) else 5
+    dither = 0 if (layer, datatype) in ((6, 0), (19, 0)) else 5
     if (layer, datatype) in OUTLINED:
-        node.dither_pattern = 1
-    view.insert_layer(view.end_layers(), node)
+        dither = 1
+    add_layer(view, index, pya.LayerInfo(layer, datatype), colour, dither)
+# the last layer of the list is drawn on top
+add_layer(view, index, HALO_LAYER, 0xffffff, 0)
+add_layer(view, index, LABEL_LAYER, 0x000000, 0)
 view.max_hier()
+
 if globals().get("box"):
-    x0, y0, x1, y1 = (float(v) for v in box.split(","))
-    view.zoom_box(pya.DBox(x0, y0, x1, y1))
+    frame = pya.DBox(*(float(v) for v in box.split(",")))
 else:
-    view.zoom_fit()
-width, height = (int(v) for v in globals().get("size", "900,1200").split(","))
-view.save_image(png, width, height)
+    frame = top.dbbox().enlarged(MARGIN, MARGIN)
+if globals().get("size"):
+    width, height = (int(v) for v in size.split(","))
+else:
+    scale = min(PIXELS_PER_UM, LARGEST / frame.width(), LARGEST / frame.height())
+    width, height = round(frame.width() * scale), round(frame.height() * scale)
+view.save_image_with_options(png, width, height, 0, 1, 0, frame, False)

@@ -18,6 +18,10 @@ import chain_study  # noqa: E402
 VDD = 1.2
 EPSILON = 1e-4
 LIMIT_PCT = chain.LEVEL_SHARE * 100
+# Neither 1 nor a power of ten, so that a time divided by the period where it
+# should be multiplied shows. Times are compared in periods, since
+# pytest.approx takes anything within 1e-12 of a value.
+PERIOD = 0.73e-9
 
 
 # JUDGING
@@ -82,16 +86,39 @@ def test_reset_zeros_come_out_before_the_pattern():
 
 
 def test_d_changes_half_a_period_from_the_rising_edges_and_q_is_sampled_before_them():
-    period = 1.0
-    clock, data, reset = chain.waveforms(chain.PATTERN, period, VDD)
-    rises = [time for (time, volt), (_, after) in zip(clock, clock[1:]) if volt == 0 and after == VDD]
-    assert rises == list(range(1, len(chain.expected_bits(chain.PATTERN))))
-    changes = [time for (time, volt), (_, after) in zip(data, data[1:]) if volt != after]
-    assert changes and all(time % 1 == 0.5 for time in changes)
-    assert reset[-1] == (0.5 + chain.EDGE_SHARE, VDD)
+    clock, data, reset = chain.waveforms(chain.PATTERN, PERIOD, VDD)
+    rises = [time / PERIOD for (time, volt), (_, after) in zip(clock, clock[1:]) if volt == 0 and after == VDD]
+    assert rises == pytest.approx(list(range(1, len(chain.expected_bits(chain.PATTERN)))))
+    changes = [time / PERIOD for (time, volt), (_, after) in zip(data, data[1:]) if volt != after]
+    assert changes and all(time % 1 == pytest.approx(0.5) for time in changes)
+    assert reset[-1][0] / PERIOD == pytest.approx(0.5 + chain.EDGE_SHARE)
+    assert reset[-1][1] == VDD
     samples = chain.sample_times(chain.PATTERN)
     assert len(samples) == len(rises) + 1
     assert all(0 < rise - sample < 0.1 for rise, sample in zip(rises + [rises[-1] + 1], samples))
+
+
+def test_every_edge_takes_its_share_of_the_period():
+    for wave in chain.waveforms(chain.PATTERN, PERIOD, VDD):
+        ramps = [(after - time) / PERIOD for (time, volt), (after, level) in zip(wave, wave[1:]) if volt != level]
+        assert ramps == pytest.approx([chain.EDGE_SHARE] * len(ramps))
+        assert all(time < after for (time, _), (after, _) in zip(wave, wave[1:]))
+
+
+def test_the_deck_samples_and_stops_in_periods_of_its_clock():
+    ports = ("CLK", "D", "RESET_B", "Q", "VDD", "VSS")
+    deck = chain.deck("h", "n", ports, "tt", VDD, PERIOD)
+    samples = [float(time) / PERIOD for time in re.findall(r"^meas tran sample\d+ find v\(Q\) at=(\S+)$", deck,
+                                                            flags=re.MULTILINE)]
+    assert samples == pytest.approx(chain.sample_times(chain.PATTERN))
+    found = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", deck, flags=re.MULTILINE)
+    assert found
+    step, stop, largest = (float(value) / PERIOD for value in found.groups())
+    assert step == largest == pytest.approx(1 / chain.STEPS_PER_PERIOD)
+    assert stop == pytest.approx(len(chain.expected_bits(chain.PATTERN)))
+    clock, data, reset = chain.waveforms(chain.PATTERN, PERIOD, VDD)
+    for name, wave in [("vclk CLK", clock), ("vd D", data), ("vreset RESET_B", reset)]:
+        assert f"{name} 0 {chain.pwl(wave)}" in deck.splitlines()
 
 
 def test_the_deck_includes_both_files_and_runs_one_thread():
