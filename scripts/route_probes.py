@@ -10,7 +10,8 @@ CELLS = ["wilt_inv_1", "wilt_nand2_1"]
 
 
 def probes():
-    """One row, and two rows with three, two and one tracks; the last two join their wells."""
+    """One row, two rows with three, two and one tracks, the last two joining their wells, and
+    two rows whose upper one runs back from the right."""
     pair = [[Instance("first", "wilt_inv_1")], [Instance("second", "wilt_inv_1")]]
     return [
         Structure("probe_one", [[Instance("first", "wilt_inv_1"), Instance("second", "wilt_inv_1")]],
@@ -24,6 +25,11 @@ def probes():
         Structure("probe_tight_two", pair, {"x": ["first.Y", "first.A", "second.A"], "Y": ["second.Y"]},
                   [Port("Y", "right")]),
         Structure("probe_tight_one", pair, {"x": ["first.Y", "first.A", "second.A"]}, []),
+        Structure("probe_back", [[Instance("first", "wilt_inv_1"), Instance("gate", "wilt_nand2_1")],
+                                 [Instance("third", "wilt_nand2_1"), Instance("second", "wilt_inv_1")]],
+                  {"A": ["first.A", "gate.B", "third.B"], "middle": ["first.Y", "gate.A"],
+                   "turn": ["gate.Y", "second.A"], "back": ["second.Y", "third.A"], "Y": ["third.Y"]},
+                  [Port("A"), Port("Y")], back_rows=(1,)),
     ]
 
 

@@ -1,10 +1,11 @@
 from collections import defaultdict
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from wilt.route import RouteError
-from wilt.route.channel import TRACK_GAP, Terminal, route_channel
+from wilt.route.channel import TRACK_GAP, ChannelRoute, Segment, Terminal, route_channel
 from wilt import tech
 from wilt.route import draw
 from wilt.route.draw import COLUMN, HEIGHT, route_structure
@@ -82,8 +83,8 @@ def assert_branches_reach(route):
             assert branch.track == (min(levels) if branch.side == "top" else max(levels)), branch
 
 
-def check_route(terminals, tracks=None):
-    route = route_channel(terminals, tracks)
+def check_route(terminals, tracks=None, spaced=()):
+    route = route_channel(terminals, tracks, spaced)
     assert_ordered(route, terminals)
     assert_branches_reach(route)
     assert_spaced(route)
@@ -116,6 +117,43 @@ def test_two_nets_share_a_track_only_a_full_gap_apart(gap, tracks):
     terminals = [Terminal("a", 0, "bottom"), Terminal("a", 5, "bottom"),
                  Terminal("b", 5 + gap, "bottom"), Terminal("b", 9 + gap, "bottom")]
     assert check_route(terminals).tracks == tracks
+
+
+# SPACED NETS
+
+def assert_spaced_nets_alone(route, spaced):
+    """No other net's trunk shares a span with a spaced net's on a neighbouring track."""
+    for a in route.segments:
+        for b in route.segments:
+            if a.net != b.net and a.net in spaced and abs(a.track - b.track) == 1:
+                assert a.start > b.end or b.start > a.end, (a, b)
+
+
+def test_a_spaced_net_keeps_its_neighbouring_tracks_free():
+    route = check_route(overlapping(3), spaced=["n1"])
+    assert_spaced_nets_alone(route, {"n1"})
+    assert route.tracks == 4
+
+
+@pytest.mark.parametrize("shift, tracks", [(1, 2), (0, 3)])
+def test_a_net_beside_a_spaced_one_shares_no_column_of_its_span(shift, tracks):
+    """b ends one column before or exactly where the spaced net a starts."""
+    terminals = [Terminal("a", 6, "bottom"), Terminal("a", 12, "bottom"),
+                 Terminal("b", 0, "top"), Terminal("b", 6 - shift, "top")]
+    route = check_route(terminals, spaced=["a"])
+    assert_spaced_nets_alone(route, {"a"})
+    assert route.tracks == tracks
+
+
+def test_without_spacing_the_same_nets_pack_tight():
+    assert route_channel(overlapping(3)).tracks == 3
+
+
+def test_a_spaced_net_that_is_not_a_net_is_refused():
+    structure = pair()
+    structure.spaced = ("RESET_B",)
+    with pytest.raises(RouteError, match="spaced net RESET_B is not one of its nets"):
+        check(structure, {"gate": cell()})
 
 
 # VERTICAL CONSTRAINTS
@@ -271,6 +309,86 @@ def test_metal2_touching_its_own_pin_is_passed():
     assert route_structure(pair(), {"gate": extended}).nets == ["A", "Y", "middle"]
 
 
+# ROWS THAT RUN BACK
+
+def branch_columns(routed, instance):
+    """{pin: column} of an instance's pins, read from the router's branches."""
+    place = next(p for p in routed.placed if p.instance == instance)
+    side = "top" if place.flipped else "bottom"
+    found = {}
+    for branch in routed.route.branches:
+        if branch.side != side:
+            continue
+        x = draw.column_x(branch.column)
+        if place.x <= x <= place.x + place.width:
+            found[branch.net] = branch.column
+    return found
+
+
+@pytest.mark.parametrize("back_rows, first, second", [
+    ((), {"A": 0, "middle": 2}, {"middle": 0, "Y": 2}),
+    ((1,), {"A": 0, "middle": 2}, {"middle": 3, "Y": 1}),
+    ((0, 1), {"A": 3, "middle": 1}, {"middle": 3, "Y": 1}),
+])
+def test_a_mirrored_cell_turns_its_pin_columns(back_rows, first, second):
+    structure = pair()
+    structure.back_rows = back_rows
+    routed = route_structure(structure, {"gate": cell()})
+    assert branch_columns(routed, "first") == first
+    assert branch_columns(routed, "second") == second
+    orientations = [p.orientation for p in routed.placed]
+    assert orientations == [("FN" if 0 in back_rows else "N"), ("S" if 1 in back_rows else "FS")]
+
+
+@pytest.mark.parametrize("back_rows, x", [((), "1.100"), ((1,), "0.620")])
+def test_a_mirrored_obstruction_follows_its_cell(back_rows, x):
+    plain = cell()
+    blocked = Cell("blocked", plain.width, plain.height, plain.ports, plain.pins,
+                   metal2=((1.10, 2.60, 1.30, 3.00),))
+    structure = pair()
+    structure.rows[1] = [Instance("second", "blocked")]
+    structure.back_rows = back_rows
+    with pytest.raises(RouteError, match=rf"pin second\.Y: its branch meets blocked's Metal2 at \({x}, "):
+        route_structure(structure, {"gate": plain, "blocked": blocked})
+
+
+def test_a_back_row_outside_the_rows_is_refused():
+    structure = pair()
+    structure.back_rows = (2,)
+    with pytest.raises(RouteError, match="back row 2 is not one of its 2 rows"):
+        check(structure, {"gate": cell()})
+
+
+def test_a_mirrored_reference_lands_its_pins_where_the_router_put_them(tmp_path):
+    gds = ROOT / "build" / "gds" / "wilt_inv_1.gds"
+    assert gds.is_file(), "make library builds the slices first"
+    library = read_library(["wilt_inv_1"], ROOT / "cells" / "lef", ROOT / "cells" / "spice")
+    structure = Structure("turn", [[Instance("first", "wilt_inv_1")], [Instance("second", "wilt_inv_1")]],
+                          {"A": ["first.A"], "middle": ["first.Y", "second.A"], "Y": ["second.Y"]},
+                          [Port("A"), Port("Y")], back_rows=(1,))
+    routed = route_structure(structure, library)
+    written = gdstk.read_gds(str(draw.write_gds(routed, gds.parent, tmp_path / "turn.gds")))
+    top = next(c for c in written.cells if c.name == "turn")
+    pins = {(round(box[0][0], 3), round(box[0][1], 3), round(box[1][0], 3), round(box[1][1], 3))
+            for box in (p.bounding_box() for p in top.get_polygons(layer=tech.METAL2_PIN[0],
+                                                                     datatype=tech.METAL2_PIN[1]))}
+    for place in routed.placed:
+        for pin in library["wilt_inv_1"].pins.values():
+            assert draw._placed_rect(place, pin.rect) in pins, (place.instance, pin.name)
+
+
+def test_the_chain_turns_and_shifts_within_a_few_columns(library):
+    routed = route_structure(chain(), library)
+    assert [p.orientation for p in routed.placed].count("S") == 8
+    spans = {}
+    for segment in routed.route.segments:
+        spans[segment.net] = spans.get(segment.net, 0) + segment.end - segment.start
+    # each Q of the row that runs back reaches the next D as in the row that runs forward
+    assert [spans[f"q{k}"] for k in range(9, 16)] == [spans["q1"]] * 7
+    assert spans["q1"] < 66 / 2
+    assert spans["q8"] <= 6
+
+
 # TIES
 
 def tied(supply, rows=2, where="second"):
@@ -293,6 +411,31 @@ def test_a_tie_meets_its_pin_in_its_own_column():
     pin = (0.14, 1.525, 0.34, 2.255)
     assert metal2[0].x0 == pytest.approx(pin[0]) and metal2[0].x1 == pytest.approx(pin[2])
     assert metal2[0].y0 < 0.0 + draw.RAIL / 2 and metal2[0].y1 >= pin[3]
+
+
+@pytest.mark.parametrize("supply", ["VSS", "VDD"])
+@pytest.mark.parametrize("where", ["first", "second"])
+def test_a_tie_via_sits_in_the_inner_half_of_its_rail(supply, where):
+    routed = route_structure(tied(supply, where=where), {"gate": cell()})
+    place = next(p for p in routed.placed if p.instance == where)
+    level = 0.0 if supply == "VSS" else HEIGHT
+    rail = draw._placed_rect(place, (0.0, level, 0.0, level))[1]
+    inward = 1 if draw._placed_rect(place, (0.0, 1.0, 0.0, 1.0))[1] > rail else -1
+    vias = [r for r in routed.rects if r.layer == tech.VIA1]
+    assert len(vias) == 1
+    centre = (vias[0].y0 + vias[0].y1) / 2
+    assert (centre - rail) * inward > 0
+    assert abs(centre - rail) + (vias[0].y1 - vias[0].y0) / 2 + tech.rule("V1_c") <= draw.RAIL / 2 + 1e-9
+
+
+def test_pads_of_one_net_in_neighbouring_columns_join_and_stop_there():
+    route = ChannelRoute(1, (Segment("n", 3, 4, 1),), (), (), (("n", 3, 1), ("n", 4, 1)))
+    rects = draw._channel_shapes(route, {}, {}, HEIGHT, 0.84, -5.0, 5.0, set())
+    metal2 = [r for r in rects if r.layer == tech.METAL2]
+    pad = tech.rule("Vn_a") / 2 + tech.rule("Vn_c1")
+    bars = [r for r in metal2 if r.x0 == pytest.approx(draw.column_x(3))]
+    assert len(bars) == 1 and bars[0].x1 == pytest.approx(draw.column_x(4))
+    assert max(r.x1 for r in metal2) == pytest.approx(draw.column_x(4) + pad)
 
 
 @pytest.mark.parametrize("ties, message", [

@@ -29,7 +29,6 @@ GATES = {entry.name for entry in catalogue.CELLS}
 GATE_OUTPUT = "Y"
 CLOCK, _, RESET = catalogue.DFRBP.inputs
 Q, Q_N = catalogue.DFRBP.outputs
-RAILS = ("VDD", "VSS")
 # one tap edge more than the divider bench's clock, since Q is sampled at an edge
 EDGES = divider.PERIODS + 1
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
@@ -138,7 +137,7 @@ def outputs(part):
 
 
 def inputs(part):
-    return [pin for pin in part.pins if pin not in outputs(part) and pin not in RAILS]
+    return [pin for pin in part.pins if pin not in outputs(part) and pin not in tech.SUPPLIES]
 
 
 def tap_circuit(parts, flipflop=FIRST_DIVIDER, driving=DRIVING_STAGES):
@@ -163,7 +162,7 @@ def tap_circuit(parts, flipflop=FIRST_DIVIDER, driving=DRIVING_STAGES):
     stages = []
     for _ in range(driving):
         stage = driver(net)
-        signal = [pin for pin in inputs(stage) if stage.pins[pin] not in RAILS]
+        signal = [pin for pin in inputs(stage) if stage.pins[pin] not in tech.SUPPLIES]
         if stage.cell not in GATES or len(signal) != 1:
             raise BenchError(f"{stage.name} ({stage.cell}) ahead of the tap is not a gate with one "
                              f"input off the rails")
@@ -180,7 +179,7 @@ def tap_circuit(parts, flipflop=FIRST_DIVIDER, driving=DRIVING_STAGES):
         raise BenchError(f"{flipflop} and {following[0].name} are reset from different nets")
     circuit = TapCircuit(net, first.pins[RESET], tuple(stages), tuple(beside), tuple(after), first,
                          following[0])
-    driven = {circuit.source, circuit.reset, *RAILS}
+    driven = {circuit.source, circuit.reset, *tech.SUPPLIES}
     driven.update(part.pins[pin] for part in circuit.parts for pin in outputs(part))
     floating = sorted({part.pins[pin] for part in circuit.parts for pin in inputs(part)} - driven)
     if floating:

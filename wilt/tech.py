@@ -43,8 +43,11 @@ GRID = 0.005
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 
+# SUPPLIES
+VDD, VSS = "VDD", "VSS"
+SUPPLIES = (VDD, VSS)
 # rail of each network
-RAILS = {"nmos": "VSS", "pmos": "VDD"}
+RAILS = {"nmos": VSS, "pmos": VDD}
 
 
 class KitError(RuntimeError):

@@ -175,7 +175,16 @@ def _fits(piece, placed):
     return True
 
 
-def _pack(pieces, above, limit):
+def _clear_of_spaced(piece, neighbours, spaced):
+    """A spaced net and any other net never share a span on neighbouring tracks."""
+    for other in neighbours:
+        if other.net != piece.net and (other.net in spaced or piece.net in spaced):
+            if not (piece.start > other.end or other.start > piece.end):
+                return False
+    return True
+
+
+def _pack(pieces, above, limit, spaced=()):
     """Left-edge packing from the top track down, a piece only below all it must lie under."""
     by_id = {id(p): p for p in pieces}
     below_of = defaultdict(set)
@@ -183,7 +192,7 @@ def _pack(pieces, above, limit):
         for lower in lowers:
             below_of[lower].add(upper)
     waiting = sorted(pieces, key=lambda p: (p.start, p.end, p.net))
-    track = 0
+    track, previous = 0, []
     while waiting:
         if limit is not None and track >= limit:
             raise RouteError(f"net {waiting[0].net} can't be completed in {limit} tracks")
@@ -191,23 +200,25 @@ def _pack(pieces, above, limit):
         for piece in waiting:
             if any(by_id[u].track is None or by_id[u].track >= track for u in below_of[id(piece)]):
                 continue
-            if _fits(piece, placed):
+            if _fits(piece, placed) and _clear_of_spaced(piece, previous, spaced):
                 piece.track = track
                 placed.append(piece)
-        if not placed:
+        # a track left empty beside a spaced net frees the next one
+        if not placed and not previous:
             raise RouteError(f"net {waiting[0].net} can't be placed on any track")
         waiting = [p for p in waiting if p.track is None]
-        track += 1
+        track, previous = track + 1, placed
     return track
 
 
 # ROUTE
 
-def route_channel(terminals, tracks=None):
+def route_channel(terminals, tracks=None, spaced=()):
     """Tracks, trunks, branches and doglegs of one channel.
 
     Columns are whole column indices; "end" terminals sit at the channel's ends.
-    tracks, when given, is the most the channel may hold.
+    tracks, when given, is the most the channel may hold. The trunks of spaced
+    nets keep the tracks beside them free of other nets along their span.
     """
     terminals = list(terminals)
     occupied, by_net = _columns(terminals)
@@ -216,7 +227,7 @@ def route_channel(terminals, tracks=None):
     jog_columns = {}
     pieces = _break_cycles(pieces, occupied, ends, jog_columns)
     above = _constraints(pieces, occupied)
-    count = _pack(pieces, above, tracks)
+    count = _pack(pieces, above, tracks, set(spaced))
 
     def level(piece):
         return count - piece.track

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -31,7 +32,15 @@ class Placed:
     cell: str
     x: float
     y: float
-    flipped: bool
+    flipped: bool       # about the row's horizontal axis, y is the top edge
+    mirrored: bool = False
+    width: float = 0.0  # about the vertical axis, x is still the left edge
+
+    @property
+    def orientation(self):
+        """DEF's name for it."""
+        return {(False, False): "N", (True, False): "FS", (False, True): "FN", (True, True): "S"}[
+            (self.flipped, self.mirrored)]
 
 
 @dataclass
@@ -63,7 +72,7 @@ def _column_of(x, where):
 # PLACEMENT
 
 def _rows(structure, library, channel_height):
-    """Row 0 upright at y = 0, row 1 flipped above the channel."""
+    """Row 0 upright at y = 0, row 1 flipped above the channel, back rows mirrored."""
     placed, widths = [], []
     for index, row in enumerate(structure.rows):
         x = 0.0
@@ -72,7 +81,8 @@ def _rows(structure, library, channel_height):
             if abs(cell.height - HEIGHT) > 1e-6:
                 raise RouteError(f"{instance.name}: {cell.name} is {cell.height} um high, not a {HEIGHT} um row cell")
             y = 0.0 if index == 0 else HEIGHT + channel_height + HEIGHT
-            placed.append(Placed(instance.name, cell.name, tech.snap(x), tech.snap(y), index == 1))
+            placed.append(Placed(instance.name, cell.name, tech.snap(x), tech.snap(y), index == 1,
+                                 index in structure.back_rows, cell.width))
             x += cell.width
         widths.append(tech.snap(x))
     return placed, widths
@@ -85,6 +95,8 @@ def _placed_rect(place, rect):
         y0, y1 = place.y - y1, place.y - y0
     else:
         y0, y1 = place.y + y0, place.y + y1
+    if place.mirrored:
+        x0, x1 = place.width - x1, place.width - x0
     return (tech.snap(place.x + x0), tech.snap(y0), tech.snap(place.x + x1), tech.snap(y1))
 
 
@@ -247,7 +259,7 @@ def route_structure(structure, library, tracks=None):
                          f"whose straps nest")
     placed, widths = _rows(structure, library, 0.0)
     terminals, _ = _terminals(structure, library, placed, widths)
-    route = route_channel(terminals, tracks)
+    route = route_channel(terminals, tracks, structure.spaced)
     channel_height = TRACK * (route.tracks + 1) if route.tracks else 0.0
     placed, widths = _rows(structure, library, channel_height)
     terminals, pins = _terminals(structure, library, placed, widths)
@@ -289,7 +301,10 @@ def write_gds(routed, cell_gds, path):
         library.add(found[0])
     top = library.new_cell(routed.name)
     for place in routed.placed:
-        top.add(gdstk.Reference(cells[place.cell], (place.x, place.y), x_reflection=place.flipped))
+        # a mirror is a reflection in x and a half turn
+        origin = (tech.snap(place.x + place.width) if place.mirrored else place.x, place.y)
+        top.add(gdstk.Reference(cells[place.cell], origin, rotation=math.pi if place.mirrored else 0,
+                                x_reflection=place.flipped != place.mirrored))
     for rect in routed.rects:
         layer, datatype = rect.layer
         top.add(gdstk.rectangle((tech.snap(rect.x0), tech.snap(rect.y0)), (tech.snap(rect.x1), tech.snap(rect.y1)),

@@ -1,12 +1,13 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from wilt import tech
 from wilt.characterise import CharacteriseError
 from wilt.characterise.bench import read_ports
 from wilt.checks import CheckError, one_macro
 from wilt.route import RouteError
 
-SUPPLIES = ("VDD", "VSS")
+SUPPLIES = tech.SUPPLIES
 
 
 @dataclass(frozen=True)

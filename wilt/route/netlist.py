@@ -24,13 +24,19 @@ class Structure:
 
     A port is a net of the same name that leaves the structure at a channel's end.
     Every instance's VDD and VSS pins are on the structure's VDD and VSS, and
-    ties hold inputs on a rail ({"stage2.B": "VDD"}).
+    ties hold inputs on a rail ({"stage2.B": "VDD"}). The rows numbered in
+    back_rows run back from the right, so their cells are mirrored about
+    their vertical axis and each output faces the next cell's input. The
+    trunks of spaced nets keep the tracks beside them free, as a
+    double-spacing rule does for a net with sharp edges.
     """
     name: str
     rows: list
     nets: dict
     ports: list = field(default_factory=list)
     ties: dict = field(default_factory=dict)
+    back_rows: tuple = ()
+    spaced: tuple = ()
 
     @property
     def instances(self):
@@ -58,6 +64,12 @@ def check(structure, library):
             raise RouteError(f"{structure.name}: instance {instance.name} is a {instance.cell}, "
                              f"which is not in the library")
         instances[instance.name] = library[instance.cell]
+    for row in structure.back_rows:
+        if row not in range(len(structure.rows)):
+            raise RouteError(f"{structure.name}: back row {row} is not one of its {len(structure.rows)} rows")
+    for net in structure.spaced:
+        if net not in structure.nets:
+            raise RouteError(f"{structure.name}: spaced net {net} is not one of its nets")
     ports = {}
     for port in structure.ports:
         if port.side not in SIDES:

@@ -17,4 +17,4 @@ def chain():
         nets[f"q{k}"] = [f"stage{k}.Q", f"stage{k + 1}.D"]
     nets["Q"] = [f"stage{STAGES}.Q"]
     ports = [Port("CLK"), Port("D"), Port("RESET_B"), Port("Q")]
-    return Structure("chain", rows, nets, ports)
+    return Structure("chain", rows, nets, ports, back_rows=(1,))
