@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all library views extract characterise search-floor liberty-change kit-comparison flipflop flipflop-study netlist block route block-picture structures structures-signoff chain-study ring-toggle ring-study ring-count route-probes test check-logic pictures signoff check clean
+.PHONY: all library views extract characterise search-floor liberty-change kit-comparison flipflop flipflop-study netlist block route block-picture structures structures-signoff chain-study ring-toggle ring-study ring-convergence ring-count route-probes test check-logic pictures signoff check clean
 
 all: library
 
@@ -113,6 +113,12 @@ ring-study: library structures
 	signoff extract signoff/structures.toml ring_central
 	$(PYTHON) benches/ring_study.py --table benches/ring_periods.toml --report doc/reports/ring_study.txt
 
+# ring_central's period against the integration method and step at three points,
+# which sets the study's reference step; not in CI (design review 28)
+ring-convergence: library structures
+	signoff extract signoff/structures.toml ring_central
+	$(PYTHON) benches/ring_convergence.py --report doc/reports/ring_convergence.txt
+
 # the whole divide-by-256 count at tt and 1.2 V; not in CI (design review 19)
 ring-count: library structures
 	signoff extract signoff/structures.toml ring_central
@@ -159,15 +165,32 @@ check-logic: | $(VENV)
 	$(PYTHON) -m wilt.logic.switch; switch=$$?; $(PYTHON) -m pytest -q tests/test_sizing.py; sizing=$$?; \
 	test $$switch -eq 0 -a $$sizing -eq 0
 
-pictures: library structures
-	mkdir -p build/pictures
-	for cell in $(CELLS); do \
-	  $(KLAYOUT) -zz -r scripts/render.py -rd gds=build/gds/$$cell.gds -rd png=build/pictures/$$cell.png || exit 1; \
-	done
-	$(KLAYOUT) -zz -r scripts/render.py -rd gds=build/structures/gds/chain.gds -rd png=build/pictures/chain.png \
-	  -rd box=-2,-0.5,38,11 -rd size=1600,440
-	$(KLAYOUT) -zz -r scripts/render.py -rd gds=build/structures/gds/ring_central.gds \
-	  -rd png=build/pictures/ring_central.png -rd box=-2,-0.5,50,11.5 -rd size=1600,360
+# PICTURES
+# A picture is rendered again only when its GDS or the script is newer. The
+# library and structures rewrite every GDS, so they run here only for a missing one.
+CELL_GDS = $(CELLS:%=build/gds/%.gds)
+STRUCTURE_GDS = build/structures/gds/chain.gds build/structures/gds/ring_central.gds
+
+pictures: $(CELLS:%=build/pictures/%.png) build/pictures/chain.png build/pictures/ring_central.png
+
+$(CELL_GDS) &:
+	$(MAKE) --no-print-directory library
+
+$(STRUCTURE_GDS) &: | $(CELL_GDS)
+	$(MAKE) --no-print-directory structures
+
+build/pictures:
+	mkdir -p $@
+
+build/pictures/%.png: build/gds/%.gds scripts/render.py | build/pictures
+	$(KLAYOUT) -zz -r scripts/render.py -rd gds=$< -rd png=$@
+
+# the left ends of the structures
+build/pictures/chain.png: build/structures/gds/chain.gds scripts/render.py | build/pictures
+	$(KLAYOUT) -zz -r scripts/render.py -rd gds=$< -rd png=$@ -rd box=-2,-0.5,38,11 -rd size=1600,440
+
+build/pictures/ring_central.png: build/structures/gds/ring_central.gds scripts/render.py | build/pictures
+	$(KLAYOUT) -zz -r scripts/render.py -rd gds=$< -rd png=$@ -rd box=-2,-0.5,50,11.5 -rd size=1600,360
 
 signoff: characterise route
 	signoff run signoff/wilt.toml
@@ -179,10 +202,12 @@ check: | $(VENV)
 	scripts/step extract-kit signoff extract signoff/wilt.toml $(KIT_CELLS)
 	scripts/step characterise $(PYTHON) -m wilt.characterise
 	scripts/step block $(MAKE) --no-print-directory route
+	scripts/step route-structures $(MAKE) --no-print-directory structures
+	scripts/step extract-structures signoff extract signoff/structures.toml
 	scripts/step pytest $(PYTHON) -m pytest -q
 	scripts/step pending cat signoff/pending
 	scripts/step signoff signoff run signoff/wilt.toml; library=$$?; \
-	scripts/step structures bash -c '$(MAKE) --no-print-directory structures && signoff run signoff/structures.toml'; \
+	scripts/step structures signoff run signoff/structures.toml; \
 	structures=$$?; test $$library -eq 0 -a $$structures -eq 0
 
 clean:

@@ -27,20 +27,28 @@ QUIET = 0.1
 RELEASE = 0.3
 ENABLE = 0.6
 RUN = 5.6
-# EN and RESET_B take about one stage delay, as from an input inverter; a
-# 7 ps RESET_B edge at 1.2 V spiked Q of divider stages 5 to 7 to 0.72 V
-# through the 13 to 20 fF that couple them to the RESET_B trunk
+# EN takes about one stage delay, as from an input inverter. RESET_B takes
+# 10 ps at every supply, the die's input inverter at its sharpest, since a
+# 7 ps edge coupled divider Qs beside its trunk up to 0.72 V (design review 29).
 EDGE_SHARE = 0.04
-# half this step read the period 1.1 % shorter at tt and 1.2 V
-STEPS_PER_PERIOD = 100
+RESET_EDGE = 10e-12
 FIRST_TWO = 2
 
+# TIME STEP
+# The function rows run at the coarser step. A period that a prediction is
+# compared with runs at the reference step (doc/reports/ring_convergence.txt).
+STEPS_PER_PERIOD = 100
+METHOD = "gear"
+REFERENCE_STEPS = 200
+REFERENCE_METHOD = "trap"
+
 # LIMITS
-SWING_LOW_PCT = 30.0
-SWING_HIGH_PCT = 70.0
+SWING_LOW_PCT = ring.SWING_LOW_PCT
+SWING_HIGH_PCT = ring.SWING_HIGH_PCT
 LEVEL_SHARE = 0.1
+RELEASE_PCT = 30.0
 LEAST_PERIODS = 4
-FIGURES = ("periods", "swing_low_pct", "swing_high_pct", "divider_level_pct", "edges_disabled",
+FIGURES = ("periods", "swing_low_pct", "swing_high_pct", "divider_level_pct", "release_pct", "edges_disabled",
            "divide_errors", "ripple_misses", "period_ns", "toggle_margin")
 
 
@@ -66,7 +74,7 @@ def nodes_of(schematic_path=SCHEMATIC):
 
 def estimated_period(process, vdd, path=ring.PERIODS_TABLE):
     try:
-        return ring.read_periods(path)[process, round(vdd, 4)].period
+        return ring.read_periods(path).points[process, round(vdd, 4)].period
     except ring.RuleError as error:
         raise BenchError(str(error)) from None
     except KeyError:
@@ -76,13 +84,16 @@ def estimated_period(process, vdd, path=ring.PERIODS_TABLE):
 
 # DECK
 
-def deck(header, netlist, ports, probes, process, vdd, period, waves, run=RUN):
+def deck(header, netlist, ports, probes, process, vdd, period, waves, run=RUN, steps=STEPS_PER_PERIOD,
+         method=METHOD):
     connections = {"EN": "EN", "RESET_B": "RESET_B", "VDD": "VDD", "VSS": "VSS", **{o: o for o in OUTPUTS.values()}}
     if sorted(ports) != sorted(connections):
         raise BenchError(f"{CELL} ports {' '.join(ports)} differ from {' '.join(sorted(connections))}")
+    if method not in ("gear", "trap"):
+        raise BenchError(f"integration method {method!r} is neither gear nor trap")
     edge = EDGE_SHARE * period
     stop = (ENABLE + run) * period
-    step = period / STEPS_PER_PERIOD
+    step = period / steps
     vectors = " ".join(f"v({_probe(node, ports)})" for node in probes)
     return "\n".join([
         f"* {CELL} at {process}, {vdd!r} V, estimated period {period!r} s",
@@ -91,12 +102,12 @@ def deck(header, netlist, ports, probes, process, vdd, period, waves, run=RUN):
         f"vdd VDD 0 {vdd!r}",
         "vss VSS 0 0",
         f"ven EN 0 pwl(0 0 {ENABLE * period!r} 0 {ENABLE * period + edge!r} {vdd!r})",
-        f"vreset RESET_B 0 pwl(0 0 {RELEASE * period!r} 0 {RELEASE * period + edge!r} {vdd!r})",
+        f"vreset RESET_B 0 pwl(0 0 {RELEASE * period!r} 0 {RELEASE * period + RESET_EDGE!r} {vdd!r})",
         f"xring {' '.join(connections[port] for port in ports)} {CELL}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        "option method=gear",
+        f"option method={method}",
         f"tran {step!r} {stop!r} 0 {step!r}",
         f"wrdata {waves} {vectors}",
         ".endc",
@@ -141,12 +152,15 @@ def expected_count(edges, stages):
     return [(value >> bit) & 1 for bit in range(stages)]
 
 
-def measure(times, waves, nodes, tap, divided, vdd, enable_at, quiet_from):
+def measure(times, waves, nodes, tap, divided, vdd, enable_at, quiet_from, release_at):
     """Every figure of one run, from its waveforms."""
     half = vdd / 2
     edges = [t for t in crossings(times, waves[tap], half) if t > enable_at]
     if len(edges) < 3:
         raise BenchError(f"the tap {tap} rose {len(edges)} times after EN; the ripple needs three")
+    # a divider Q lifted past the next stage's clock threshold at release miscounts
+    released = (times >= release_at) & (times <= edges[0])
+    release = max(float(waves[q][released].max()) for q in divided) / vdd * 100
     windows = list(zip(edges, edges[1:]))
     lows, highs = [], []
     for node in nodes:
@@ -176,8 +190,8 @@ def measure(times, waves, nodes, tap, divided, vdd, enable_at, quiet_from):
     # the first period starts the ring from rest
     intervals = numpy.diff(edges[1:])
     return {"periods": len(windows), "swing_low_pct": low, "swing_high_pct": high,
-            "divider_level_pct": distance, "edges_disabled": disabled, "divide_errors": errors,
-            "ripple_misses": misses, "period_ns": float(numpy.mean(intervals)) * 1e9}
+            "divider_level_pct": distance, "release_pct": release, "edges_disabled": disabled,
+            "divide_errors": errors, "ripple_misses": misses, "period_ns": float(numpy.mean(intervals)) * 1e9}
 
 
 def stage_delays(times, waves, nodes, vdd, start, end):
@@ -210,7 +224,8 @@ def stage_delays(times, waves, nodes, vdd, start, end):
 
 # RUN
 
-def run_point(header, netlist, process, vdd, folder, period=None, toggles=TOGGLE_TABLE):
+def run_point(header, netlist, process, vdd, folder, period=None, toggles=TOGGLE_TABLE, steps=STEPS_PER_PERIOD,
+              method=METHOD, run=RUN):
     """Figures of one corner and supply, simulated in folder."""
     nodes, tap, divided = nodes_of()
     period = period or estimated_period(process, vdd)
@@ -218,13 +233,14 @@ def run_point(header, netlist, process, vdd, folder, period=None, toggles=TOGGLE
     ports = read_ports(netlist, CELL)
     probes = list(dict.fromkeys(nodes + divided))
     folder = Path(folder)
-    text = deck(Path(header).resolve(), Path(netlist).resolve(), ports, probes, process, vdd, period, "waves.txt")
+    text = deck(Path(header).resolve(), Path(netlist).resolve(), ports, probes, process, vdd, period, "waves.txt",
+                run, steps, method)
     try:
         run_deck(text, folder, name="ring.sp")
     except SimulationError as error:
         raise BenchError(f"{CELL} at {process} and {vdd:g} V: {error}") from None
     times, waves = read_waves(folder / "waves.txt", probes)
-    values = measure(times, waves, nodes, tap, divided, vdd, ENABLE * period, QUIET * period)
+    values = measure(times, waves, nodes, tap, divided, vdd, ENABLE * period, QUIET * period, RELEASE * period)
     values["toggle_margin"] = values["period_ns"] * 1e-9 / limit
     return values, (times, waves, nodes)
 

@@ -6,9 +6,10 @@ thirteen come from the review of the first plan, rows 14 and 15 from a
 second reading of it, rows 16 to 19 from a third reading of the parts
 that the flip-flop, divider and block work change, row 20 from our own
 attempts at the flip-flop's slice, rows 21 and 22 from measurements of the
-built library against the kit and in the open flow, and rows 23 to 27 from
+built library against the kit and in the open flow, rows 23 to 27 from
 a fourth reading of the parts that the characterisation speed-up and the
-test structures change. A row whose test belongs to a part not built yet names
+test structures change, and rows 28 to 32 from a fifth reading of the
+study's reference, the ring layout, the upset study and the stage count. A row whose test belongs to a part not built yet names
 its row in ``signoff/pending``.
 
 .. list-table::
@@ -297,3 +298,69 @@ its row in ``signoff/pending``.
      - the row ``ring_ripple`` with ``tests/faults/divider_reset_tied.patch``,
        a ``[[fault]]`` of ``signoff/structures.toml``; the divider netlist
        test of ``tests/test_ring.py``
+   * - 28
+     - Reference step. ring_central's period at gear integration and a
+       hundredth of the period is 1.1 to 1.7 % longer than at trapezoidal
+       integration and a two-hundredth or a four-hundredth, which agree
+       within 0.1 %. The stage-delay study compares its prediction with
+       that period, within 5 %.
+     - wrong result
+     - A period that a prediction is compared with is taken at a step shown
+       converged, where halving it moves the period by under 0.2 %. The
+       function rows keep the coarser step.
+     - ``make ring-convergence`` (``doc/reports/ring_convergence.txt``)
+       picks the reference step, ``make ring-study`` writes
+       ``benches/ring_periods.toml`` at it, and
+       ``tests/test_ring_convergence.py`` runs one point at that step and at
+       half of it
+   * - 29
+     - Reset coupling. In row 1 of ring_central each unmirrored
+       wilt_dfrbp_1 sends Q about 58 um back along the RESET_B trunk to the
+       next stage's CLK, and a fast RESET_B edge at 1.2 V lifts div5, DIV64
+       and div7 past the threshold of the clock each drives.
+     - wrong result on silicon
+     - A row that runs back from the right mirrors its cells, so each
+       output faces the next input. RESET_B is released in 10 ps, and no
+       divider Q may pass 30 % of VDD before the first tap edge. With the
+       cells mirrored, DIV64 and DIV256 still ran to the right end beside
+       the RESET_B trunk, so DIV256 now leaves at the left and the router
+       keeps the tracks beside RESET_B free.
+     - the row ``ring_reset_release`` at tt, ss, sf and fs and 1.2 V; the
+       mirror and spacing cases of ``tests/test_route.py``; ``make
+       route-probes`` with a mirrored row
+   * - 30
+     - Upset of storage nodes. wilt_dfrbp_1's slave node at 0.35 V needs 2.9
+       to 4 times C·VDD/2 of charge to flip, since a short pulse must carry
+       a latch node past its separatrix, so a C·VDD/2 check fails a correct
+       simulation.
+     - blocks sign-off
+     - C·VDD/2 stays the cross-check of gate outputs and a lower bound for
+       storage nodes, whose Qcrit is checked against the node's charge
+       from its rail to the flip voltage that an ``.ic`` bisection finds.
+     - the pending rows ``plan:study:upset`` and
+       ``plan:study:cross-check:qcrit``
+   * - 31
+     - Stage count and swing. Ten wilt_oaoi211_1 and the enable at sf and
+       0.212 V meet the toggle rule but bottom at 30 to 34 % of VDD while
+       the divider works, since the half period is too short for the node's
+       slow approach to its static low of 28 %.
+     - blocks sign-off
+     - The stage count is the least that meets the toggle rule and both
+       swing rows at every point. A swing row missed at the measured count
+       puts the count above it; the rows are not loosened.
+     - the stage-count cases of ``tests/test_ring.py`` and the committed
+       count held to ``benches/ring_periods.toml``; the swing rows at sf
+       and 0.212 V. ring_central with three stages of each gate read 32.0 %
+       there on the mirrored layout, so it now holds four
+       (``doc/structures.rst``)
+   * - 32
+     - Stack order on one die. With the kit's mismatch models at tt and
+       0.25 V the far AOI21 ring is 4.0 % slower on average, while two
+       rings on one die differ with a spread of 5.9 %, so about a quarter
+       of single dies read the order backwards.
+     - wrong result on silicon
+     - The study runs both rings with mismatch samples at each study
+       supply, publishes the mean difference and its spread and the number
+       of dies a measured order needs. One die's order is a measurement
+       with its confidence, never a check.
+     - the pending row ``plan:study:stack-order``

@@ -24,6 +24,14 @@ list of nets it drew.
   both rails that face the channel are VDD. A single row routes in a
   channel above it. Three or more rows are refused, because their straps
   could not nest.
+- A row that runs back from the right (``back_rows``) places its cells
+  mirrored about their vertical axis as well, DEF orientation S in row 1,
+  so each output faces the next cell's input. Pin columns, obstructions
+  and the GDS reference follow the mirror.
+- The trunks of a spaced net (``spaced``) keep the tracks beside them
+  free of other nets along their span, as a double-spacing rule does.
+  ring_central spaces RESET_B, whose release edge is the sharpest in the
+  structure.
 - Pin columns, widths and Metal2 obstructions come from the cells' LEF,
   port order from their schematics.
 - Every net is cut at each of its pin columns into pieces (Deutsch's
@@ -32,7 +40,8 @@ list of nets it drew.
   the lower one. A cycle in these constraints is broken by a dogleg in a
   free column inside a piece of the cycle.
 - Pieces are packed left edge first from the top track down, each only
-  below every piece it must lie under.
+  below every piece it must lie under. A track may stay empty beside a
+  spaced net, never two in a row.
 
 The router refuses, naming what it refuses:
 
@@ -43,7 +52,8 @@ The router refuses, naming what it refuses:
   as one node,
 - a branch that would meet other Metal2 of its own cell,
 - a net it cannot complete, because a constraint cycle has no free column
-  or the packing needs more tracks than it was given.
+  or the packing needs more tracks than it was given,
+- a back row or a spaced net that the structure does not have.
 
 Channel geometry
 ----------------
@@ -82,20 +92,22 @@ Straps                         Metal1, 0.44 um wide, VDD 0.48 um and VSS        
   with no trunk.
 - Ports are Metal3 pins with labels at the structure's left or right edge,
   beyond the straps. VDD and VSS are labelled on the left straps.
-- ``make route-probes`` routes four small structures of wilt_inv_1 and
-  wilt_nand2_1 (``scripts/route_probes.py``): one row, and two rows with
-  three, two and one tracks. It runs ``signoff run --only drc,lvs`` on
-  them with ``tests/cases/structures/probes.toml``, and all passed on
-  2026-12-20. With the well joining left out of a run, the one- and
-  two-track probes failed NW.b. The probes are not in CI.
+- ``make route-probes`` routes five small structures of wilt_inv_1 and
+  wilt_nand2_1 (``scripts/route_probes.py``): one row, two rows with
+  three, two and one tracks, and two rows whose upper one runs back with
+  its cells mirrored. It runs ``signoff run --only drc,lvs`` on them with
+  ``tests/cases/structures/probes.toml``, and all five passed on
+  2026-12-20. With the well joining left out of an earlier run, the one-
+  and two-track probes failed NW.b. The probes are not in CI.
 
 Chain
 -----
 
 Sixteen wilt_dfrbp_1 form a shift register in two rows of eight. Row 0
 runs from stage 1 on the left to stage 8, and row 1 back from stage 9 on
-the right to stage 16, so the turn from Q of stage 8 to D of stage 9 stays
-short. D enters at the first flip-flop's gate. ``make pictures`` renders
+the right to stage 16 with its cells mirrored, so the turn from Q of stage
+8 to D of stage 9 spans 5 columns and every other Q reaches the next D
+across 20 columns in either row. D enters at the first flip-flop's gate. ``make pictures`` renders
 the left end to ``build/pictures/chain.png``.
 
 =========  =========  ==========================================
@@ -222,19 +234,41 @@ evenly between the rows. All eight clear on RESET_B. A cleared ripple
 divider clocked on Q counts down from zero, so the first rising tap edge
 after reset sets every stage.
 
-=========  =========  ==========================================
-Port       Direction  Net
-=========  =========  ==========================================
-EN         input      the enable stage's B
-RESET_B    input      every divider stage's RESET_B
-DIV64      output     Q of divider stage 6
-DIV256     output     Q of divider stage 8
-VDD, VSS   supply     the rails, through the straps
-=========  =========  ==========================================
+=========  =========  =====  ==========================================
+Port       Direction  End    Net
+=========  =========  =====  ==========================================
+EN         input      left   the enable stage's B
+RESET_B    input      right  every divider stage's RESET_B
+DIV64      output     right  Q of divider stage 6
+DIV256     output     left   Q of divider stage 8
+VDD, VSS   supply     left   the rails, through the straps
+=========  =========  =====  ==========================================
 
 Row 0 runs from the enable to the tap inverter and then divider stages 1
 to 4, and row 1 runs back from the right with divider stages 5 to 8 and
-the rest of the ring, so the loop closes at the left end. The router
+the rest of the ring, its cells mirrored, so the loop closes at the left
+end and every Q meets the next stage's CLK in the neighbouring cell.
+
+- With the cells mirrored, stage 8's Q faces left, so DIV256 leaves at the
+  left end. Its trunk to the right ran 125 um between two RESET_B trunks.
+- RESET_B is a spaced net, since DIV64 still runs 61 um beside its trunk.
+  The free track on each side of RESET_B costs one track.
+
+``benches/ring.py`` at tt and 1.2 V on the extraction of each layout, on
+2026-12-20, read these highest divider Qs after RESET_B's 10 ps release.
+The first four layouts hold three stages of each gate.
+
+==========================================  ===========  ==========
+Layout                                      Node         Level (%)
+==========================================  ===========  ==========
+row 1 unmirrored, as committed at 4899045   div5         57.0
+row 1 mirrored                              DIV256       57.2
+DIV256 to the left end                      DIV64        46.6
+RESET_B spaced                              DIV64        21.1
+four stages of each gate, as committed      DIV64        10.1
+==========================================  ===========  ==========
+
+The router
 draws a tied input as Metal2 in the pin's own column down to a Via1 in the
 inner half of its rail, which keeps it 0.29 um from a branch that the
 other row brings down the same column. ``make pictures`` renders the left
@@ -245,13 +279,13 @@ end to ``build/pictures/ring_central.png``.
 =========================  ==========================================
 Figure                     Value
 =========================  ==========================================
-Instances                  13 gates and 8 wilt_dfrbp_1, 666 devices
+Instances                  17 gates and 8 wilt_dfrbp_1, 712 devices
 Nets drawn                 31, every net of the structure netlist
-Ties                       18 side inputs, 9 on each rail
+Ties                       24 side inputs, 12 on each rail
 Channel                    7 tracks, 3.36 um
-Size                       165.44 by 10.92 um, straps and ports included
-Area (signoff ``lvs``)     1,879.4 um²
-Wiring (signoff ``pex``)   454.2 fF
+Size                       172.16 by 10.92 um, straps and ports included
+Area (signoff ``lvs``)     1,955.7 um²
+Wiring (signoff ``pex``)   404.9 fF
 =========================  ==========================================
 
 These come from ``make structures`` and the clean-clone run below.
@@ -263,6 +297,36 @@ committed netlist's divider: every stage has D on its own Q_N, RESET_B on
 the divider's reset and the ring's supplies, and DIV64 and DIV256 hang on
 stages 6 and 8. That check stays out of the build, so that the planted
 fault below builds and reaches the ripple row.
+
+Reference step
+--------------
+
+The ring's period is the reference of the stage-delay study, so it is
+taken at a step shown converged: halving the largest step moves it by
+less than 0.2 %. ``make ring-convergence`` (``benches/ring_convergence.py``)
+runs the extracted ring_central at tt and 1.2 V, tt and 0.35 V and sf and
+0.212 V, with gear integration at a hundredth to a four-hundredth of the
+period and trapezoidal integration at a hundredth to an eight-hundredth.
+Every setting of a point runs from the same estimated period.
+
+============  ===========  ===========  ===========
+Setting       tt, 1.2 V    tt, 0.35 V   sf, 0.212 V
+============  ===========  ===========  ===========
+gear, 1/100   1.562 %      1.846 %      1.157 %
+gear, 1/200   0.498 %      0.524 %      0.327 %
+trap, 1/100   0.567 %      0.466 %      0.341 %
+trap, 1/200   0.143 %      0.120 %      0.085 %
+trap, 1/400   0.036 %      0.028 %      0.014 %
+============  ===========  ===========  ===========
+
+The figures are how far the period moves when the step is halved, from
+the run of 2026-12-21 on the ring with four stages of each gate in
+``doc/reports/ring_convergence.txt``, with seven workers. Trapezoidal integration at a two-hundredth of the period is the
+cheapest setting that converges at all three points, and ``benches/ring.py``
+takes it as its reference step (``REFERENCE_METHOD``, ``REFERENCE_STEPS``).
+``make ring-study`` runs at it. ``tests/test_ring_convergence.py`` runs
+sf and 0.212 V at that step and at half of it, three tap edges long, and
+requires the periods within 0.2 %.
 
 Stage count
 -----------
@@ -277,67 +341,89 @@ and Q clocks a second divider stage. All cells are extracted, and each of
 these nets carries the wire capacitance read from the extracted ring. The
 limit is the passing end of eight log-bisection steps. Against the
 sharp-edge table of ``make flipflop-study`` it is 5 to 9 % longer at 1.2 V
-and 0.9 V and lies within 16 % either way below, not the 26 % that design
-review row 21 saw with an inverter driving four inverters.
+and 0.9 V and lies between 11 % shorter and 16 % longer below, not the
+26 % longer that design review row 21 saw with an inverter driving four
+inverters. ``make ring-toggle`` ran again on the mirrored ring with four
+stages of each gate on 2026-12-21. Against the table of the unmirrored
+ring with three, eight of its 32 limits moved by one bisection step, five
+up and three down.
 
 The period of a ring with k stages of each gate is the enable's tpLH plus
 tpHL and k times one group's, both measured in the same waveform of the
-extracted ring (``benches/ring.py``, ``stage_delays``). The toggle rule in
-``wilt/structures/ring.py`` picks the least k that holds at every point, and
-no fewer than ten gate stages (design review row 4). We first built
-k = 5. Its periods against the ring-edge table put the least margin at
-4.23, at sf and 0.212 V, and the rule picked k = 3 from its delays. The
-ring was rebuilt at k = 3 and both tables measured again on it. The rule
-still picks 3, with its least margin of 2.62 at sf and 0.212 V.
-``tests/test_ring.py`` holds the committed k to the committed tables.
+extracted ring (``benches/ring.py``, ``stage_delays``). The stage-count rule
+in ``wilt/structures/ring.py`` picks the least k that meets the toggle rule
+at every point, with no fewer than ten gate stages (design review row 4),
+and that keeps both swing rows (design review row 31).
+
+- The swing figures hold only at the k that was measured. More stages only
+  lengthen each half period, so a swing that holds there holds above it.
+- A swing row missed at any point puts k above the measured count, and the
+  ring is built and measured again. The rows are not loosened.
+- A k below the measured one that the toggle rule allows is measured again
+  before it is taken.
+
+We first built k = 5, and its delays let the toggle rule pick k = 3, on
+which both tables were measured again. On the mirrored layout at the
+reference step, the study at k = 3 read 32.0 % of VDD at sf and 0.212 V on
+the last compound gate, in the first period after EN, so the swing row
+missed and the rule put k at 4 (``make ring-study`` on 2026-12-20, whose
+report at k = 3 was replaced by the one at k = 4). We rebuilt the ring at k = 4 and measured both tables on it again.
+The swing rows hold there, and the rule keeps 4, since fewer stages are
+not taken unmeasured. ``tests/test_ring.py`` holds the committed k to the
+committed tables, which must have been measured at that k.
 
 The table comes from ``make ring-toggle`` (``doc/reports/ring_toggle.txt``)
-and ``make ring-study`` (``doc/reports/ring_study.txt``) on the k = 3 ring,
-25 °C, on 2026-12-20. Times are the toggle limit and the ring period.
+and ``make ring-study`` (``doc/reports/ring_study.txt``) on the k = 4 ring,
+25 °C, on 2026-12-21. Times are the toggle limit and the ring period at
+the reference step, and Low % is the highest minimum of any ring node in
+any period.
 
-=========  ======  ===========  ============  ======
-Supply V   Corner  Toggle (ns)  Period (ns)   Margin
-=========  ======  ===========  ============  ======
-1.2        tt      0.4204       1.448         3.44
-1.2        ss      0.5194       1.787         3.44
-1.2        sf      0.4183       1.425         3.41
-1.2        fs      0.4256       1.471         3.46
-0.9        tt      0.9167       3.092         3.37
-0.9        ss      1.272        4.316         3.39
-0.9        sf      0.9267       3.087         3.33
-0.9        fs      0.9185       3.146         3.43
-0.6        tt      5.512        17.95         3.26
-0.6        ss      13.11        41.97         3.20
-0.6        sf      6.38         20.2          3.17
-0.6        fs      5.807        18.52         3.19
-0.45       tt      46.85        148.5         3.17
-0.45       ss      265.8        838.5         3.16
-0.45       sf      78.82        235.3         2.99
-0.45       fs      54.35        157.3         2.89
-0.35       tt      450.1        1,383         3.07
-0.35       ss      3,960        12,278        3.10
-0.35       sf      929.7        2,701         2.91
-0.35       fs      495.8        1,455         2.93
-0.3        tt      1,499        4,565         3.05
-0.3        ss      15,270       46,788        3.06
-0.3        sf      3,102        9,314         3.00
-0.3        fs      1,575        4,761         3.02
-0.25       tt      4,860        14,749        3.03
-0.25       ss      56,880       172,240       3.03
-0.25       sf      10,320       31,542        3.06
-0.25       fs      4,825        15,247        3.16
-0.212      tt      11,620       34,960        3.01
-0.212      ss      148,300      448,700       3.03
-0.212      sf      31,140       81,600        2.62
-0.212      fs      11,050       35,847        3.24
-=========  ======  ===========  ============  ======
+=========  ======  ===========  ============  ======  =====
+Supply V   Corner  Toggle (ns)  Period (ns)   Margin  Low %
+=========  ======  ===========  ============  ======  =====
+1.2        tt      0.4204       1.823         4.34    0.0
+1.2        ss      0.5194       2.25          4.33    0.0
+1.2        sf      0.4183       1.795         4.29    0.0
+1.2        fs      0.4188       1.852         4.42    0.0
+0.9        tt      0.9019       3.893         4.32    0.0
+0.9        ss      1.272        5.428         4.27    0.0
+0.9        sf      0.9267       3.889         4.20    0.0
+0.9        fs      0.9185       3.961         4.31    0.0
+0.6        tt      5.512        22.54         4.09    0.0
+0.6        ss      13.11        52.56         4.01    0.0
+0.6        sf      6.38         25.34         3.97    0.0
+0.6        fs      5.902        23.25         3.94    0.0
+0.45       tt      47.62        186.0         3.91    0.0
+0.45       ss      265.8        1,048         3.94    0.0
+0.45       sf      80.11        295.3         3.69    0.0
+0.45       fs      54.35        196.9         3.62    0.0
+0.35       tt      450.1        1,734         3.85    0.0
+0.35       ss      3,960        15,385        3.89    0.0
+0.35       sf      929.7        3,406         3.66    0.0
+0.35       fs      495.8        1,827         3.68    0.0
+0.3        tt      1,499        5,736         3.83    0.0
+0.3        ss      15,270       58,748        3.85    0.0
+0.3        sf      3,102        11,767        3.79    0.0
+0.3        fs      1,575        5,993         3.81    0.0
+0.25       tt      4,860        18,567        3.82    0.0
+0.25       ss      56,880       216,680       3.81    0.0
+0.25       sf      10,320       39,931        3.87    3.9
+0.25       fs      4,825        19,232        3.99    0.0
+0.212      tt      11,440       44,071        3.85    0.1
+0.212      ss      148,300      565,390       3.81    0.0
+0.212      sf      31,650       104,800       3.31    27.7
+0.212      fs      11,230       45,275        4.03    0.0
+=========  ======  ===========  ============  ======  =====
 
 All 32 points of the study passed every row below, with no wrong divider
-level, no edge with EN low and no missed ripple. The ring nodes' highest
-minimum was 28.4 % of VDD at sf and 0.212 V, 4.1 % at sf and 0.25 V and
-under 1 % elsewhere. The sum of the stage delays in each waveform lay
-within 0.03 % of the period measured at the tap. The study took about
-four minutes on five workers, 24 to 38 s of CPU a point.
+level, no edge with EN low and no missed ripple. The least toggle margin
+is 3.31 and the highest ring-node minimum 27.7 % of VDD, both at sf and
+0.212 V. The highest divider Q after RESET_B's 10 ps release was 10.0 to
+11.2 % at 1.2 V and rose to 28.0 % at sf and 0.212 V, where no row asks
+for it. The sum of the stage delays in each waveform lay within 0.06 % of
+the period measured at the tap. The study took about 11 minutes on eight
+workers, 84 to 143 s of CPU a point, most points running twice because
+their estimates came from the ring with three stages of each gate.
 
 Ring bench
 ----------
@@ -345,14 +431,17 @@ Ring bench
 ``benches/ring.py`` is the command of the ``ring`` bench. Signoff runs it
 on the extracted ring once for each corner and supply.
 
-- EN and RESET_B start low. RESET_B rises at 0.3 ring periods and EN at
-  0.6, each in 4 % of a period, about one stage delay. The run goes on
-  5.6 periods after EN, so the tap rises five times.
-- The period comes from ``benches/ring_periods.toml``, which ``make
-  ring-study`` writes. The run takes at most a hundredth of a period a
-  step, with gear integration. Runs of the same bench with half that step
-  read the period 1.1 % shorter at tt and 1.2 V and 0.8 % shorter at sf
-  and 0.212 V.
+- EN and RESET_B start low. RESET_B rises at 0.3 ring periods in 10 ps
+  at every supply, the sharpest edge we expect of the die's input
+  inverter at 1.2 V (design review row 29). EN rises at 0.6 periods in
+  4 % of a period, about one stage delay. The run goes on 5.6 periods
+  after EN, so the tap rises five times.
+- The run's length comes from ``benches/ring_periods.toml``, which ``make
+  ring-study`` writes. Every row runs at gear integration and at most a
+  hundredth of a period a step, which reads the period 1 to 2 % long
+  against the reference step below. The function rows do not need the
+  reference step, and the printed period and the toggle margin carry that
+  error.
 - ngspice writes every ring node and divider output, and the bench finds
   their crossings of VDD/2 by linear interpolation. A period runs from one
   rising tap edge to the next, and the period figure is the mean of all
@@ -370,6 +459,7 @@ Row                        Limit     Figure
 ``ring_swing_low``         max 30    highest minimum of any ring node in any period, % of VDD
 ``ring_swing_high``        min 70    lowest maximum of any ring node in any period, % of VDD
 ``ring_divider_levels``    max 10    farthest DIV64 or DIV256 from its rail, low before EN and high after the ripple, % of VDD
+``ring_reset_release``     max 30    highest divider Q from RESET_B's release to the first tap edge, % of VDD, at 1.2 V only
 ``ring_static``            max 0     crossings of VDD/2 on any ring node with EN low
 ``ring_divide``            max 0     wrong levels of divider stages 1 and 2 at each tap edge
 ``ring_ripple``            max 0     divider stages not high after the first tap edge
@@ -377,8 +467,11 @@ Row                        Limit     Figure
 ``ring_period``            printed   ring period, at tt and ss
 =========================  ========  =========================================
 
-Every row runs at 1.2 V and at 0.212 V, at tt, ss, sf and fs; the period
-row is a stretch row at tt and ss only. ``.ci/run`` on a clean clone of
+Every row but ``ring_reset_release`` runs at 1.2 V and at 0.212 V, at
+tt, ss, sf and fs; the period row is a stretch row at tt and ss only.
+The release row watches the Q nodes, each the clock of the next stage or
+an output. The Q_N nodes sit high at release, where RESET_B's rising edge
+pushes them away from any threshold. ``.ci/run`` on a clean clone of
 5af0498 on two cores (``taskset -c 0,1``) passed the structures whole:
 
 ======  ==========  ==========  ======  ==========  ==========  ==========

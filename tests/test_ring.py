@@ -150,10 +150,10 @@ def test_an_instance_short_of_nodes_is_refused(tmp_path):
         edited(tmp_path, DIVIDER5, "Xdivider5 div4 div5_n RESET_B div5 VDD VSS wilt_dfrbp_1")
 
 
-# TOGGLE RULE
+# STAGE COUNT
 
 LEAST = -(-structure.LEAST_GATE_STAGES // len(structure.GATES))
-POINT = structure.RingPoint(period=2.3e-9, enable=1.0e-10, group=4.0e-10)
+POINT = structure.RingPoint(period=2.3e-9, enable=1.0e-10, group=4.0e-10, swing_low=5.0, swing_high=95.0)
 
 
 def limit_with_margin(point, per_gate, margin):
@@ -161,19 +161,23 @@ def limit_with_margin(point, per_gate, margin):
     return structure.predicted_period(point, per_gate) / (structure.SLOWER * margin)
 
 
+def measured(points, per_gate=LEAST):
+    return structure.RingTable(per_gate, points)
+
+
 @pytest.mark.parametrize("margin, chosen", [(1.01, LEAST), (0.99, LEAST + 1)])
 def test_the_rule_picks_the_least_count_that_holds(margin, chosen):
     points = {("tt", 1.2): POINT, ("ss", 0.3): POINT}
     toggles = {("tt", 1.2): limit_with_margin(POINT, LEAST, 2.0),
                ("ss", 0.3): limit_with_margin(POINT, LEAST, margin)}
-    assert structure.stage_count(toggles, points) == (chosen, ("ss", 0.3))
+    assert structure.stage_count(toggles, measured(points)) == (chosen, ("ss", 0.3), "toggle")
 
 
 @pytest.mark.parametrize("gate_stages, least", [(10, 3), (12, 3), (13, 4), (20, 5)])
 def test_the_least_count_follows_the_least_gate_stages(monkeypatch, gate_stages, least):
     monkeypatch.setattr(structure, "LEAST_GATE_STAGES", gate_stages)
     toggles = {("tt", 1.2): limit_with_margin(POINT, 1, 10.0)}
-    assert structure.stage_count(toggles, {("tt", 1.2): POINT})[0] == least
+    assert structure.stage_count(toggles, measured({("tt", 1.2): POINT}))[0] == least
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -186,24 +190,71 @@ def test_the_worst_point_has_the_least_margin_in_either_order(order):
 
 def test_a_toggle_point_without_ring_delays_is_refused():
     with pytest.raises(structure.RuleError, match="no ring delays at ss and 0.3 V"):
-        structure.stage_count({("tt", 1.2): 4e-10, ("ss", 0.3): 4e-8}, {("tt", 1.2): POINT})
+        structure.stage_count({("tt", 1.2): 4e-10, ("ss", 0.3): 4e-8}, measured({("tt", 1.2): POINT}))
 
 
-GOOD_POINT = 'process = "tt"\nvdd = 1.2\nperiod = 2.3e-9\nenable = 1.2e-10\ngroup = 4.3e-10\n'
+# design review row 31: a working ring of ten compound gates bottoms at 30 to 34 % at sf and 0.212 V
+@pytest.mark.parametrize("low, high, chosen, rule", [
+    (30.1, 95.0, LEAST + 1, "swing"),
+    (29.9, 95.0, LEAST, "toggle"),
+    (5.0, 69.9, LEAST + 1, "swing"),
+    (5.0, 70.1, LEAST, "toggle"),
+], ids=["low just past", "low just inside", "high just past", "high just inside"])
+def test_a_swing_row_missed_where_it_was_measured_puts_the_count_above(low, high, chosen, rule):
+    weak = structure.RingPoint(POINT.period, POINT.enable, POINT.group, low, high)
+    points = {("tt", 1.2): POINT, ("sf", 0.212): weak}
+    toggles = {("tt", 1.2): limit_with_margin(POINT, LEAST, 1.2), ("sf", 0.212): limit_with_margin(POINT, LEAST, 1.5)}
+    found = structure.stage_count(toggles, measured(points))
+    assert found[0] == chosen and found[2] == rule
+    assert found[1] == (("sf", 0.212) if rule == "swing" else ("tt", 1.2))
+
+
+def test_the_toggle_rule_decides_where_it_asks_for_more_than_the_swing():
+    weak = structure.RingPoint(POINT.period, POINT.enable, POINT.group, 31.0, 95.0)
+    points = {("tt", 1.2): POINT, ("sf", 0.212): weak}
+    toggles = {("tt", 1.2): limit_with_margin(POINT, LEAST + 2, 1.001), ("sf", 0.212): 1e-12}
+    assert structure.stage_count(toggles, measured(points)) == (LEAST + 2, ("tt", 1.2), "toggle")
+
+
+def test_a_count_below_the_measured_one_is_not_taken_unmeasured():
+    """The toggle rule allows LEAST, but the swing is known only from LEAST + 1 up."""
+    points = {("tt", 1.2): POINT}
+    toggles = {("tt", 1.2): limit_with_margin(POINT, LEAST, 1.5)}
+    assert structure.stage_count(toggles, measured(points, per_gate=LEAST + 1)) == (LEAST + 1, ("tt", 1.2), "swing")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_swing_is_the_greatest_shortfall_in_either_order(order):
+    low = structure.RingPoint(POINT.period, POINT.enable, POINT.group, 28.0, 95.0)
+    high = structure.RingPoint(POINT.period, POINT.enable, POINT.group, 5.0, 72.5)
+    points = dict([(("sf", 0.212), low), (("ss", 0.212), high)][::order])
+    assert structure.worst_swing(dict.fromkeys(points, 1e-9), points) == ("sf", 0.212)
+    assert structure.swing_shortfall(low) == pytest.approx(-2.0)
+
+
+GOOD_POINT = ('process = "tt"\nvdd = 1.2\nperiod = 2.3e-9\nenable = 1.2e-10\ngroup = 4.3e-10\n'
+              'swing_low = 0.5\nswing_high = 101.5\n')
+GOOD_TABLE = f"per_gate = 3\n[[point]]\n{GOOD_POINT}"
 
 
 def test_the_period_table_reads_by_process_and_supply(tmp_path):
     path = tmp_path / "ring_periods.toml"
-    path.write_text(f"[[point]]\n{GOOD_POINT}")
-    assert structure.read_periods(path) == {("tt", 1.2): structure.RingPoint(2.3e-9, 1.2e-10, 4.3e-10)}
+    path.write_text(GOOD_TABLE)
+    assert structure.read_periods(path) == structure.RingTable(
+        3, {("tt", 1.2): structure.RingPoint(2.3e-9, 1.2e-10, 4.3e-10, 0.5, 101.5)})
 
 
 @pytest.mark.parametrize("text, message", [
     ("[[point]\nprocess = tt\n", "not a TOML table"),
     ("per_gate = 5\n", r"no \[\[point\]\] tables"),
-    (f"[[point]]\n{GOOD_POINT.replace('period = 2.3e-9', '')}", "period is None"),
-    (f"[[point]]\n{GOOD_POINT.replace('group = 4.3e-10', 'group = -4.3e-10')}", "group is -4.3e-10"),
-    (f"[[point]]\n{GOOD_POINT}\n[[point]]\n{GOOD_POINT}", "point 2: tt at 1.2 V is listed twice"),
+    (GOOD_TABLE.replace("per_gate = 3\n", ""), "per_gate is None"),
+    (GOOD_TABLE.replace("per_gate = 3", "per_gate = 2.5"), "per_gate is 2.5"),
+    (GOOD_TABLE.replace("period = 2.3e-9", ""), "period is None"),
+    (GOOD_TABLE.replace("group = 4.3e-10", "group = -4.3e-10"), "group is -4.3e-10"),
+    (GOOD_TABLE.replace("swing_low = 0.5\n", ""), "swing_low is None"),
+    (GOOD_TABLE.replace("swing_high = 101.5", 'swing_high = "high"'), "swing_high is 'high'"),
+    (GOOD_TABLE.replace("swing_low = 0.5", "swing_low = -0.1"), "swing_low is -0.1"),
+    (f"{GOOD_TABLE}\n[[point]]\n{GOOD_POINT}", "point 2: tt at 1.2 V is listed twice"),
 ])
 def test_a_bad_period_table_is_refused(tmp_path, text, message):
     path = tmp_path / "ring_periods.toml"
@@ -215,9 +266,9 @@ def test_a_bad_period_table_is_refused(tmp_path, text, message):
 def test_a_negative_enable_delay_is_read_and_a_word_is_refused(tmp_path):
     """At sf and 0.212 V the enable's output crosses VDD/2 before its input."""
     path = tmp_path / "ring_periods.toml"
-    path.write_text(f"[[point]]\n{GOOD_POINT.replace('enable = 1.2e-10', 'enable = -1.7e-6')}")
-    assert structure.read_periods(path)["tt", 1.2].enable == -1.7e-6
-    path.write_text("[[point]]\n" + GOOD_POINT.replace("enable = 1.2e-10", 'enable = "fast"'))
+    path.write_text(GOOD_TABLE.replace("enable = 1.2e-10", "enable = -1.7e-6"))
+    assert structure.read_periods(path).points["tt", 1.2].enable == -1.7e-6
+    path.write_text(GOOD_TABLE.replace("enable = 1.2e-10", 'enable = "fast"'))
     with pytest.raises(structure.RuleError, match="enable is 'fast'"):
         structure.read_periods(path)
 
@@ -227,11 +278,13 @@ def test_a_missing_period_table_is_refused(tmp_path):
         structure.read_periods(tmp_path / "ring_periods.toml")
 
 
-def test_the_committed_stages_per_gate_follow_the_toggle_rule():
+def test_the_committed_stages_per_gate_follow_the_stage_count_rule():
     missing = [path.name for path in (structure.PERIODS_TABLE, ring.TOGGLE_TABLE) if not path.is_file()]
     assert not missing, f"{' and '.join(missing)} not committed"
-    chosen, _ = structure.stage_count(divider.read_toggle_limits(ring.TOGGLE_TABLE), structure.read_periods())
+    table = structure.read_periods()
+    chosen, _, _ = structure.stage_count(divider.read_toggle_limits(ring.TOGGLE_TABLE), table)
     assert chosen == structure.STAGES_PER_GATE
+    assert table.per_gate == structure.STAGES_PER_GATE, "the period table was measured on another ring"
 
 
 # BENCH MEASURES
@@ -244,6 +297,7 @@ RAMP = PERIOD / 20
 CLOCK_TO_Q = PERIOD / 20
 QUIET_FROM = ring.QUIET * PERIOD
 ENABLE_AT = ring.ENABLE * PERIOD
+RELEASE_AT = ring.RELEASE * PERIOD
 START = PERIOD
 RUNS = 6
 LOW, HIGH = 0.05 * VDD, 0.95 * VDD
@@ -297,12 +351,17 @@ def synthetic(runs=RUNS, skip=None, cleared=None, **changed):
     return times, waves
 
 
-def measured(times, waves):
-    return ring.measure(times, waves, NODES, TAP, DIVIDED, VDD, ENABLE_AT, QUIET_FROM)
+def bumped(times, level, at, width=RAMP):
+    """A triangular bump to level centred at time at."""
+    return numpy.interp(times, [at - width, at, at + width], [0.0, level, 0.0], left=0.0, right=0.0)
+
+
+def figures(times, waves):
+    return ring.measure(times, waves, NODES, TAP, DIVIDED, VDD, ENABLE_AT, QUIET_FROM, RELEASE_AT)
 
 
 def test_a_clean_run_gives_its_periods_and_swing():
-    values = measured(*synthetic())
+    values = figures(*synthetic())
     assert values["periods"] == RUNS - 1
     assert values["period_ns"] == pytest.approx(PERIOD * 1e9)
     assert values["swing_low_pct"] == pytest.approx(5.0)
@@ -314,42 +373,77 @@ def test_a_clean_run_gives_its_periods_and_swing():
 # ring2's low phases and ring1's high phases each lie between two tap edges
 @pytest.mark.parametrize("share, past", [(0.301, True), (0.299, False)])
 def test_a_shallow_low_in_one_period_moves_the_low_swing(share, past):
-    values = measured(*synthetic(ring2={"lows": {2: share * VDD}}))
+    values = figures(*synthetic(ring2={"lows": {2: share * VDD}}))
     assert values["swing_low_pct"] == pytest.approx(share * 100)
     assert (values["swing_low_pct"] > ring.SWING_LOW_PCT) is past
 
 
 @pytest.mark.parametrize("share, past", [(0.699, True), (0.701, False)])
 def test_a_short_high_in_one_period_moves_the_high_swing(share, past):
-    values = measured(*synthetic(ring1={"highs": {2: share * VDD}}))
+    values = figures(*synthetic(ring1={"highs": {2: share * VDD}}))
     assert values["swing_high_pct"] == pytest.approx(share * 100)
     assert (values["swing_high_pct"] < ring.SWING_HIGH_PCT) is past
 
 
 @pytest.mark.parametrize("settles, count", [(0.3 * PERIOD, 1), (0.05 * PERIOD, 0)])
 def test_a_crossing_with_en_low_counts_only_after_the_quiet_start(settles, count):
-    values = measured(*synthetic(ring1={"settles": settles}))
+    values = figures(*synthetic(ring1={"settles": settles}))
     assert values["edges_disabled"] == count
 
 
 def test_a_first_stage_that_misses_a_toggle_is_a_divide_error():
     # the missed rise of the fifth edge also holds the second stage
-    values = measured(*synthetic(skip=4))
+    values = figures(*synthetic(skip=4))
     assert values["divide_errors"] == 2
     assert values["ripple_misses"] == 0
 
 
 def test_a_stage_held_in_reset_misses_the_ripple_with_every_later_stage():
-    values = measured(*synthetic(cleared=4))
+    values = figures(*synthetic(cleared=4))
     assert values["ripple_misses"] == len(DIVIDED) - 4
     assert values["divide_errors"] == 0
     assert values["divider_level_pct"] == pytest.approx(100.0)
 
 
+def test_a_clean_run_leaves_the_divider_at_its_rail_after_release():
+    assert figures(*synthetic())["release_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+# design review row 29: Q of stages 5 to 7 lifted by RESET_B's edge at release
+@pytest.mark.parametrize("share, past", [(0.301, True), (0.299, False)])
+def test_a_divider_q_lifted_after_release_moves_the_release_figure(share, past):
+    times, waves = synthetic()
+    waves[DIVIDED[5]] = waves[DIVIDED[5]] + bumped(times, share * VDD, RELEASE_AT + 2 * RAMP)
+    value = figures(times, waves)["release_pct"]
+    assert value == pytest.approx(share * 100, rel=1e-3)
+    assert (value > ring.RELEASE_PCT) is past
+
+
+@pytest.mark.parametrize("at, counted", [(RELEASE_AT - 2 * RAMP, False), (RELEASE_AT + 2 * RAMP, True),
+                                         (START - 2 * RAMP, True)])
+def test_the_release_window_runs_from_release_to_the_first_tap_edge(at, counted):
+    times, waves = synthetic()
+    waves[DIVIDED[0]] = waves[DIVIDED[0]] + bumped(times, 0.5 * VDD, at)
+    assert (figures(times, waves)["release_pct"] > 1.0) is counted
+
+
+@pytest.mark.parametrize("peak, crossings", [(0.4, 0), (0.6, 2)])
+def test_a_glitch_with_en_low_counts_only_where_it_crosses_half_the_supply(peak, crossings):
+    times, waves = synthetic()
+    waves["ring1"] = waves["ring1"] + bumped(times, (peak - 0.05) * VDD, 0.45 * PERIOD, PERIOD / 20)
+    assert figures(times, waves)["edges_disabled"] == crossings
+
+
+def test_an_undershoot_below_vss_counts_as_reaching_it():
+    times, waves = synthetic()
+    waves = {node: (wave - 0.07 * VDD if node in NODES else wave) for node, wave in waves.items()}
+    assert figures(times, waves)["swing_low_pct"] == 0.0
+
+
 @pytest.mark.parametrize("runs", [0, 1, 2])
 def test_fewer_than_three_tap_edges_are_refused(runs):
     with pytest.raises(BenchError, match=f"rose {runs} times after EN"):
-        measured(*synthetic(runs=runs))
+        figures(*synthetic(runs=runs))
 
 
 @pytest.mark.parametrize("edges, expected", [
@@ -399,6 +493,55 @@ def test_stage_delays_need_an_input_edge_in_the_window():
     times, waves, period = loop_waves(RISES, FALLS, 5)
     with pytest.raises(BenchError, match="no rising input edge"):
         ring.stage_delays(times, waves, ["ring0", "ring1", "ring2"], VDD, 10 * period, 11 * period)
+
+
+# DECK AND FIGURES
+
+def pwl_of(text, source):
+    line = next(line for line in text.splitlines() if line.startswith(source))
+    return [float(word) for word in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+
+
+def test_reset_b_is_released_in_10_ps_between_the_quiet_start_and_en():
+    ports = ["EN", "RESET_B", "DIV64", "DIV256", "VDD", "VSS"]
+    text = ring.deck("header.spice", "ring.spice", ports, ["ring0"], "tt", VDD, PERIOD, "waves.txt")
+    reset, enable = pwl_of(text, "vreset"), pwl_of(text, "ven")
+    assert reset[-2] - reset[-4] == pytest.approx(10e-12)
+    assert reset[-4] == pytest.approx(RELEASE_AT)
+    # released with the ring at rest, a stage delay or more before EN starts to rise
+    assert QUIET_FROM < reset[-4] and reset[-2] + ring.EDGE_SHARE * PERIOD <= enable[-4]
+    assert enable[-4] == pytest.approx(ENABLE_AT)
+
+
+@pytest.mark.parametrize("method, steps", [("gear", 100), ("trap", 200)])
+def test_the_deck_takes_its_method_and_step(method, steps):
+    ports = ["EN", "RESET_B", "DIV64", "DIV256", "VDD", "VSS"]
+    text = ring.deck("header.spice", "ring.spice", ports, ["ring0"], "tt", VDD, PERIOD, "waves.txt",
+                     steps=steps, method=method)
+    assert f"option method={method}" in text
+    tran = next(line for line in text.splitlines() if line.startswith("tran")).split()
+    assert float(tran[1]) == pytest.approx(PERIOD / steps) and float(tran[4]) == pytest.approx(PERIOD / steps)
+
+
+def test_an_unknown_method_is_refused():
+    with pytest.raises(BenchError, match="'euler' is neither gear nor trap"):
+        ring.deck("h", "n", ["EN", "RESET_B", "DIV64", "DIV256", "VDD", "VSS"], ["ring0"], "tt", VDD, PERIOD,
+                  "waves.txt", method="euler")
+
+
+def test_the_figures_print_one_name_and_value_a_line():
+    values = dict(figures(*synthetic()), toggle_margin=2.618034)
+    lines = ring.format_figures(values).splitlines()
+    assert [line.split(" = ")[0] for line in lines] == list(ring.FIGURES)
+    read = dict(line.split(" = ") for line in lines)
+    assert read["periods"] == str(RUNS - 1) and read["toggle_margin"] == "2.61803"
+    assert float(read["period_ns"]) == pytest.approx(PERIOD * 1e9)
+
+
+def test_a_missing_figure_stops_the_print():
+    values = figures(*synthetic())
+    with pytest.raises(KeyError, match="toggle_margin"):
+        ring.format_figures(values)
 
 
 def test_waves_read_one_column_per_probe(tmp_path):
@@ -479,5 +622,5 @@ def test_the_ring_period_agrees_with_the_liberty_estimate():
     estimate = liberty_period(LIBERTY.read_text(), read_schematic(COMMITTED, "ring_central"))
     assert structure.PERIODS_TABLE.is_file(), (f"no {structure.PERIODS_TABLE.name} to compare with the "
                                                f"Liberty estimate of {estimate * 1e9:.3g} ns")
-    period = structure.read_periods()["tt", 1.2].period
+    period = structure.read_periods().points["tt", 1.2].period
     assert abs(period / estimate - 1) <= AGREEMENT

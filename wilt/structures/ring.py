@@ -19,12 +19,15 @@ ENABLE = ("wilt_nand2_1", "A", "B")
 FLIPFLOP = "wilt_dfrbp_1"
 # Stages of each gate, from the toggle rule at every study supply and the
 # die's lowest at tt, ss, sf and fs (make ring-study, doc/structures.rst).
-STAGES_PER_GATE = 3
+STAGES_PER_GATE = 4
 # at least ten CELL stages (design review 4)
 LEAST_GATE_STAGES = 10
 MOST_PER_GATE = 64
 # the ring runs at least this many times the flip-flop's toggle limit
 SLOWER = 2.0
+# every ring node below and above these shares of VDD in every period
+SWING_LOW_PCT = 30.0
+SWING_HIGH_PCT = 70.0
 PERIODS_TABLE = ROOT / "benches" / "ring_periods.toml"
 DIVIDER_STAGES = 8
 # divider outputs by stage
@@ -84,8 +87,12 @@ def ring_central(widths, per_gate=STAGES_PER_GATE, divider=DIVIDER_STAGES):
     for k in range(1, divider + 1):
         nets[f"div{k}_n"] = [f"divider{k}.Q_N", f"divider{k}.D"]
         nets[divider_node(k)] = [f"divider{k}.Q"] + ([f"divider{k + 1}.CLK"] if k < divider else [])
-    ports = [Port("EN")] + [Port(name, "right") for name in ["RESET_B", *OUTPUTS.values()]]
-    return Structure("ring_central", rows, nets, ports, ties)
+    # DIV256 leaves at the left, since stage 8's Q faces left in the mirrored row and a
+    # trunk to the right would run beside RESET_B's across the divider
+    sides = {"EN": "left", "RESET_B": "right", OUTPUTS[6]: "right", OUTPUTS[8]: "left"}
+    ports = [Port(name, sides[name]) for name in ["EN", "RESET_B", *OUTPUTS.values()]]
+    # RESET_B's 10 ps edge coupled a divider output beside it up to 47 % of VDD
+    return Structure("ring_central", rows, nets, ports, ties, back_rows=(1,), spaced=("RESET_B",))
 
 
 # TOGGLE RULE
@@ -99,6 +106,14 @@ class RingPoint:
     period: float       # measured, seconds
     enable: float       # the enable stage's tpLH plus tpHL, which can be negative
     group: float        # one stage of each gate, tpLH plus tpHL, averaged over the groups
+    swing_low: float    # highest minimum of any ring node in any period, % of VDD
+    swing_high: float   # lowest maximum of any ring node in any period, % of VDD
+
+
+@dataclass(frozen=True)
+class RingTable:
+    per_gate: int       # stages of each gate in the ring that was measured
+    points: dict        # {(process, vdd): RingPoint}
 
 
 def _positive(value):
@@ -106,8 +121,13 @@ def _positive(value):
             and math.isfinite(value) and value > 0)
 
 
+def _level(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value) and value >= 0)
+
+
 def read_periods(path=PERIODS_TABLE):
-    """{(process, vdd): RingPoint} from the ring study's table, vdd rounded to 4 decimals."""
+    """The ring study's table, its points keyed by (process, vdd) with vdd rounded to 4 decimals."""
     path = Path(path)
     try:
         with path.open("rb") as file:
@@ -116,6 +136,9 @@ def read_periods(path=PERIODS_TABLE):
         raise RuleError(f"no ring period table {path}; make ring-study writes it") from None
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise RuleError(f"{path}: not a TOML table: {error}") from None
+    per_gate = data.get("per_gate")
+    if not (isinstance(per_gate, int) and not isinstance(per_gate, bool) and per_gate > 0):
+        raise RuleError(f"{path}: per_gate is {per_gate!r}, not a count of stages")
     points = data.get("point")
     if not isinstance(points, list) or not points or not all(isinstance(point, dict) for point in points):
         raise RuleError(f"{path}: no [[point]] tables")
@@ -132,25 +155,41 @@ def read_periods(path=PERIODS_TABLE):
         enable = point.get("enable")
         if not (isinstance(enable, float) and math.isfinite(enable)):
             raise RuleError(f"{where}: enable is {enable!r}, not a number of seconds")
+        for key in ("swing_low", "swing_high"):
+            if not _level(point.get(key)):
+                raise RuleError(f"{where}: {key} is {point.get(key)!r}, not a share of VDD in %")
         key = (point["process"], round(point["vdd"], 4))
         if key in found:
             raise RuleError(f"{where}: {key[0]} at {key[1]:g} V is listed twice")
-        found[key] = RingPoint(float(point["period"]), float(point["enable"]), float(point["group"]))
-    return found
+        found[key] = RingPoint(float(point["period"]), float(point["enable"]), float(point["group"]),
+                               float(point["swing_low"]), float(point["swing_high"]))
+    return RingTable(per_gate, found)
 
 
 def predicted_period(point, per_gate):
     return point.enable + per_gate * point.group
 
 
-def stage_count(toggles, points, slower=SLOWER):
-    """Least stages per gate whose ring is slower times the toggle limit at every
-    point of toggles, and the point of least margin there.
+def swing_shortfall(point):
+    """How far, in % of VDD, the worse swing row misses; zero or less where both hold."""
+    return max(point.swing_low - SWING_LOW_PCT, SWING_HIGH_PCT - point.swing_high)
 
-    toggles maps (process, vdd) to the toggle limit, points to a RingPoint.
+
+def stage_count(toggles, table, slower=SLOWER):
+    """(stages per gate, the point that decides it, "toggle" or "swing").
+
+    The toggle rule holds from the least count whose period, from the
+    table's delays, is slower times the toggle limit at every point of
+    toggles. The swing rows are known only at the count the table was
+    measured with. More stages only lengthen each half period, so rows that
+    hold there hold above it, and rows missed at any point hold, if at all,
+    only above it. The count is the least that both allow; a count below the
+    measured one is not taken before it is measured.
+    toggles maps (process, vdd) to the toggle limit.
     """
     if not toggles:
         raise RuleError("no toggle limits")
+    points = table.points
     missing = sorted(set(toggles) - set(points))
     if missing:
         raise RuleError(f"no ring delays at {', '.join(f'{p} and {v:g} V' for p, v in missing)}")
@@ -159,9 +198,18 @@ def stage_count(toggles, points, slower=SLOWER):
         per_gate += 1
         if per_gate > MOST_PER_GATE:
             raise RuleError(f"no ring of up to {MOST_PER_GATE} stages per gate meets the toggle rule")
-    return per_gate, worst_point(toggles, points, per_gate)
+    swing = worst_swing(toggles, points)
+    swing_least = table.per_gate + (swing_shortfall(points[swing]) > 0)
+    if swing_least > per_gate:
+        return swing_least, swing, "swing"
+    return per_gate, worst_point(toggles, points, per_gate), "toggle"
 
 
 def worst_point(toggles, points, per_gate):
     """The point where the ring is fewest times its toggle limit."""
     return min(sorted(toggles), key=lambda key: predicted_period(points[key], per_gate) / toggles[key])
+
+
+def worst_swing(toggles, points):
+    """The point where a swing row comes closest to its limit or misses it by most."""
+    return max(sorted(toggles), key=lambda key: swing_shortfall(points[key]))

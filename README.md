@@ -29,7 +29,7 @@ the path it looked in.
 | Command | What it does |
 |---|---|
 | `make` | builds every catalogue cell and the flip-flop: `build/gds/`, `build/views/`, `build/records/` |
-| `make check` | the test command: build, `signoff extract`, characterise, the routed block, pytest, print `signoff/pending`, `signoff run signoff/wilt.toml`, then the structures and `signoff run signoff/structures.toml`; it fails when either run fails |
+| `make check` | the test command: build, `signoff extract`, characterise, the routed block, the structures and their extraction, pytest, print `signoff/pending`, `signoff run signoff/wilt.toml`, then `signoff run signoff/structures.toml`; it fails when either run fails |
 | `make characterise` | `build/lib/wilt_CORNER.lib` and `build/views/verilog/CELL.v` with its `specify` block |
 | `make views` | copies the built views and Liberty over `cells/`, for a commit |
 | `make liberty-change` | compares every value of `build/lib` with `cells/lib` at `LIBERTY_COMMIT` (default `HEAD`), into `doc/reports/liberty_change.txt` |
@@ -43,10 +43,11 @@ the path it looked in.
 | `make structures-signoff` | builds the library and the structures and runs `signoff run signoff/structures.toml` |
 | `make chain-study` | the chain bench at the study supplies and four corners on the extracted chain, into `doc/reports/chain_study.txt` (not in CI) |
 | `make ring-toggle` | the toggle limit of ring_central's first divider stage, clocked through the ring's own stages with Q loaded by the next stage, at the study supplies and the die's lowest at four corners, into `benches/ring_toggle_limits.toml` and `doc/reports/ring_toggle.txt` (not in CI) |
-| `make ring-study` | the ring bench at the study supplies and the die's lowest at four corners on the extracted ring_central, with the stage count the toggle rule picks, into `benches/ring_periods.toml` and `doc/reports/ring_study.txt` (not in CI) |
+| `make ring-study` | the ring bench at its reference step, at the study supplies and the die's lowest at four corners on the extracted ring_central, with the stage count that the toggle rule and the swing rows pick, into `benches/ring_periods.toml` and `doc/reports/ring_study.txt` (not in CI) |
+| `make ring-convergence` | ring_central's period at gear and trapezoidal integration and four largest steps at three points, which picks the ring bench's reference step, into `doc/reports/ring_convergence.txt` (not in CI) |
 | `make ring-count` | the whole divide-by-256 count of the extracted ring_central at tt and 1.2 V, into `doc/reports/ring_count.txt` (not in CI) |
-| `make route-probes` | routes four small structures of one and two rows and runs signoff's `drc` and `lvs` on them (not in CI) |
-| `make pictures` | renders each slice and the left ends of the chain and ring_central with `klayout -zz` to `build/pictures/` |
+| `make route-probes` | routes five small structures of one and two rows, one with a mirrored row, and runs signoff's `drc` and `lvs` on them (not in CI) |
+| `make pictures` | renders each slice and the left ends of the chain and ring_central with their pin names with `klayout -zz` to `build/pictures/`, each again only when its GDS or `scripts/render.py` is newer; a missing GDS is built first |
 
 `.ci/run` starts from a clean venv (`make .venv`) and calls `make check`,
 printing each step's time.
@@ -58,6 +59,7 @@ printing each step's time.
 | Python 3.11 with gdstk, numpy, pytest | generator, views, tests |
 | ngspice 45 and the kit's models | the drive ratio bench, characterisation |
 | KLayout | pictures, the routed block's GDS |
+| Yosys and Icarus Verilog | the synthesis recipe's test, the chain's Verilog model |
 | OpenROAD and the flow's ihp-sg13g2 platform (`FLOW_HOME`, default `/opt/orfs/flow`) | the routed block |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, originality, abutment, the routed block, logic, Liberty and arcs, and rebuilt views of the library; DRC, LVS, extraction and spec rows of the test structures |
 
@@ -69,6 +71,54 @@ which needs Python 3.12.
 
 The Makefile sets `PDK=ihp-sg13g2` itself, since the machine's shell names
 another kit, and passes `PDK_ROOT` on from the environment.
+
+## Synthesis
+
+The library has no buffer or tie cell yet, so Yosys's default `abc -liberty`
+stops with a segmentation fault (design review 22). We map with ABC's `map`
+instead, with this script run from the project's root:
+
+```
+read_verilog counter.v
+synth -top counter
+dfflibmap -liberty cells/lib/wilt_typ_1p20V_25C.lib
+abc -liberty cells/lib/wilt_typ_1p20V_25C.lib -script +strash;map;
+opt_clean
+stat -liberty cells/lib/wilt_typ_1p20V_25C.lib
+write_verilog -noattr counter_mapped.v
+```
+
+- We run it as `TMPDIR=/tmp yosys -s counter.ys`, and `stat` prints the area.
+  With TERM unset and a long TMPDIR, Yosys hangs.
+- `dfflibmap` maps every flip-flop onto wilt_dfrbp_1. One that resets to 1
+  becomes a wilt_dfrbp_1 holding the complement, read from Q_N.
+- ABC's `map` warns that it cannot find the buffer gate, and maps.
+- Plain `abc -liberty` ends in `ERROR: ABC failed with status B`. The ABC
+  script that `abc -nocleanup` leaves stops in `&nf` with a segmentation fault
+  when `yosys-abc` runs it alone.
+
+We mapped the three designs of `tests/cases/synthesis/` with this script, and
+with the same script on the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, where
+`dfflibmap` picks sg13g2_dfrbpq_1. Areas are those of Yosys 0.69's
+`stat -liberty` on 2026-12-20. Each design's bench prints its outputs every cycle or operand
+pair, and Icarus Verilog 13.0 printed the same lines for the RTL as for the
+netlist mapped onto ours:
+
+```
+iverilog -o rtl.vvp tests/cases/synthesis/counter_bench.v tests/cases/synthesis/counter.v
+iverilog -o mapped.vvp tests/cases/synthesis/counter_bench.v counter_mapped.v cells/verilog/*.v
+cmp <(vvp -n rtl.vvp) <(vvp -n mapped.vvp)
+```
+
+| Design | Bench | Our cells | Our area (um2) | Kit area (um2) |
+|---|---|---|---|---|
+| `counter`, 8 bits with enable and reset | 1000 cycles, two resets | 8 dfrbp, 51 nand2, 15 inv | 1622.1 | 705.8 |
+| `lfsr`, 16 bits seeded with ace1 | 1000 cycles, two resets | 16 dfrbp, 9 nand2, 9 inv | 2079.3 | 914.5 |
+| `adder`, 8 bits with carry out | all 65536 operand pairs | 55 nand2, 39 inv, 8 oaoi211, 3 aoi21 | 1202.9 | 513.4 |
+
+`tests/test_synthesis.py` maps each design with the script above and compares
+the bench's lines. The same netlist with one NAND2 turned into a NOR, or with
+one cell's input pair swapped, must fail the comparison.
 
 ## Layout
 
