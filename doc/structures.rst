@@ -134,16 +134,17 @@ Figure                     Value
 =========================  ==========================================
 Instances                  16 wilt_dfrbp_1, 1,040 devices
 Nets drawn                 19, every net of the structure netlist
-Channel                    6 tracks, 2.94 um
-Size                       256.64 by 10.50 um, straps and ports included
-Area (signoff ``lvs``)     2,807.6 um²
-Wiring (signoff ``pex``)   708.9 fF
+Channel                    4 tracks, 2.10 um
+Size                       256.64 by 9.66 um, straps and ports included
+Area (signoff ``lvs``)     2,592.1 um²
+Wiring (signoff ``pex``)   647.2 fF
 =========================  ==========================================
 
 These come from ``make structures`` and ``signoff run
-signoff/structures.toml`` in the working checkout on 2026-12-20, on two
-cores (``taskset -c 0,1``), which passed whole in 449 s: ``drc`` 92 s, ``lvs`` and ``pex``
-6 s each, the spec rows 442 s and the router fault 5 s.
+signoff/structures.toml`` in ``.ci/run`` on a clean clone of e49b478 on
+two otherwise idle cores (``taskset -c 0,1``) on 2026-12-21, which passed
+the structures whole in 875 s: ``drc`` 99 s, ``lvs`` and ``pex`` 4 s each,
+the spec rows of the chain and ring_central 577 s and the faults 296 s.
 
 Chain bench
 -----------
@@ -181,14 +182,14 @@ millivolt), at tt, ss, sf and fs. In the run above:
 ======  ==========  =========  ============  ==================
 Corner  Supply (V)  Period     Wrong bits    Worst level (%)
 ======  ==========  =========  ============  ==================
-tt      1.2         0.788 ns   0             0.035
-ss      1.2         0.973 ns   0             0.019
-sf      1.2         0.771 ns   0             0.029
-fs      1.2         0.798 ns   0             0.044
-tt      0.212       24.0 us    0             0.310
-ss      0.212       306 us     0             0.189
-sf      0.212       54.7 us    0             3.834
-fs      0.212       21.7 us    0             0.166
+tt      1.2         0.788 ns   0             0.019
+ss      1.2         0.973 ns   0             0.023
+sf      1.2         0.771 ns   0             0.022
+fs      1.2         0.798 ns   0             0.014
+tt      0.212       24.0 us    0             0.309
+ss      0.212       306 us     0             0.190
+sf      0.212       54.7 us    0             3.828
+fs      0.212       21.7 us    0             0.165
 ======  ==========  =========  ============  ==================
 
 The sf corner at 0.212 V stands out, with every other point under 0.4 %.
@@ -206,7 +207,8 @@ At sf and 0.212 V both gave 3.834 %.
 ``build/extracted/chain.spice``, into ``doc/reports/chain_study.txt``. Its
 run on 2026-12-20 with four workers took 15 minutes and 59 CPU-minutes.
 All 28 points shifted the pattern with no wrong bit, and the worst level
-was 1.05 % of VDD, at sf and 0.25 V.
+was 1.05 % of VDD, at sf and 0.25 V. That run was on the chain before its
+row 1 was mirrored, and the study has not been run on the mirrored chain.
 
 Ring_central
 ------------
@@ -471,37 +473,40 @@ Every row but ``ring_reset_release`` runs at 1.2 V and at 0.212 V, at
 tt, ss, sf and fs; the period row is a stretch row at tt and ss only.
 The release row watches the Q nodes, each the clock of the next stage or
 an output. The Q_N nodes sit high at release, where RESET_B's rising edge
-pushes them away from any threshold. ``.ci/run`` on a clean clone of
-5af0498 on two cores (``taskset -c 0,1``) passed the structures whole:
+pushes them away from any threshold. In the clean-clone run of e49b478
+above the structures passed whole, and the release column is a row at
+1.2 V only:
 
-======  ==========  ==========  ======  ==========  ==========  ==========
-Corner  Supply (V)  Period      Margin  Low (%)     High (%)    Div (%)
-======  ==========  ==========  ======  ==========  ==========  ==========
-tt      1.2         1.447 ns    3.44    0.0         102.5       0.010
-ss      1.2         1.786 ns    3.44    0.0         102.6       0.003
-sf      1.2         1.424 ns    3.40    0.0         102.5       0.014
-fs      1.2         1.470 ns    3.45    0.0         102.5       0.008
-tt      0.212       34.94 us    3.01    0.55        101.5       0.36
-ss      0.212       448.5 us    3.02    0.15        101.9       0.22
-sf      0.212       81.57 us    2.62    28.4        100.1       5.97
-fs      0.212       35.83 us    3.24    0.0         100.7       0.16
-======  ==========  ==========  ======  ==========  ==========  ==========
+======  ==========  ==========  ======  ==========  ==========  ==========  ===========
+Corner  Supply (V)  Period      Margin  Low (%)     High (%)    Div (%)     Release (%)
+======  ==========  ==========  ======  ==========  ==========  ==========  ===========
+tt      1.2         1.861 ns    4.43    0.0         102.0       0.000       10.0
+ss      1.2         2.297 ns    4.42    0.0         102.3       0.000       11.1
+sf      1.2         1.831 ns    4.38    0.0         102.1       0.000       10.0
+fs      1.2         1.891 ns    4.51    0.0         101.9       0.000       9.9
+tt      0.212       44.85 us    3.92    0.18        101.1       0.31        24.4
+ss      0.212       575.5 us    3.88    0.0         101.4       0.19        23.9
+sf      0.212       106.4 us    3.36    27.8        100.0       3.84        28.0
+fs      0.212       46.15 us    4.11    0.0         100.3       0.17        24.2
+======  ==========  ==========  ======  ==========  ==========  ==========  ===========
 
 Each point gave five periods, no edge with EN low, no wrong level of the
 first two stages and no missed ripple. The sf corner at 0.212 V stands
-out on every level, as in design review row 23.
+out on every level, as in design review row 23. The periods run 1.5 to
+2.1 % longer than the study's at the reference step, the error of the
+coarser step.
 
 We compare the bench's period with two other methods.
 
 - The stage delays measured in the same waveform add up to the period
-  within 0.03 % at every point of the study (``sum ns`` in the report).
+  within 0.06 % at every point of the study (``sum ns`` in the report).
   A stage's output edge is the crossing nearest its input's, since at sf
   and 0.212 V the enable's and the inverters' outputs cross VDD/2 before
   their inputs do.
 - ``tests/test_ring.py`` walks the loop through the committed typical
   Liberty, each stage loaded by the next stage's pin, 2 fF of wire and the
   flip-flop's CLK at the tap, with each input slew the previous output's.
-  It gives 1.35 ns at tt and 1.2 V against 1.448 ns in the committed
+  It gives 1.757 ns at tt and 1.2 V against 1.823 ns in the committed
   study table, and must agree within 25 %.
 
 Divider count and fault
@@ -515,13 +520,13 @@ The report is ``doc/reports/ring_count.txt``. Its run on 2026-12-20 saw 273
 rising tap edges, and every stage rose exactly 2^k tap edges apart, DIV64
 over four whole periods and DIV256 over one. Stages 5 to 8 first rose
 after the second tap edge, since the ripple through five stages takes
-longer than a ring period. The run took 1,101 s of CPU.
+longer than a ring period. The run took 1,101 s of CPU. It was on the
+ring with three stages of each gate before its row 1 was mirrored, and the
+count has not been run on the present ring.
 
 ``tests/faults/divider_reset_tied.patch`` ties divider stage 5's RESET_B to
 VSS in the structure netlist and its committed views. It builds, passes
 ``lvs`` against its own schematic, and a ``[[fault]]`` of
 ``signoff/structures.toml`` requires ``ring_ripple`` to fail. In the
-clean-clone run of 5af0498 it failed with four stages missed at all eight
-points, and the structures step took 824 s of its 900: drc 86 s, lvs and
-pex 6 s each, the spec rows of the chain and the ring 587 s and the
-faults 235 s. The ring fault's rows run one point after another.
+clean-clone run of e49b478 it failed with four stages missed at all eight
+points. The ring fault's rows run one point after another.
