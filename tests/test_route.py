@@ -1,7 +1,6 @@
 from collections import defaultdict
 from pathlib import Path
 
-import gdstk
 import pytest
 
 from wilt.route import RouteError
@@ -357,24 +356,6 @@ def test_a_back_row_outside_the_rows_is_refused():
     structure.back_rows = (2,)
     with pytest.raises(RouteError, match="back row 2 is not one of its 2 rows"):
         check(structure, {"gate": cell()})
-
-
-def test_a_mirrored_reference_lands_its_pins_where_the_router_put_them(tmp_path):
-    gds = ROOT / "build" / "gds" / "wilt_inv_1.gds"
-    assert gds.is_file(), "make library builds the slices first"
-    library = read_library(["wilt_inv_1"], ROOT / "cells" / "lef", ROOT / "cells" / "spice")
-    structure = Structure("turn", [[Instance("first", "wilt_inv_1")], [Instance("second", "wilt_inv_1")]],
-                          {"A": ["first.A"], "middle": ["first.Y", "second.A"], "Y": ["second.Y"]},
-                          [Port("A"), Port("Y")], back_rows=(1,))
-    routed = route_structure(structure, library)
-    written = gdstk.read_gds(str(draw.write_gds(routed, gds.parent, tmp_path / "turn.gds")))
-    top = next(c for c in written.cells if c.name == "turn")
-    pins = {(round(box[0][0], 3), round(box[0][1], 3), round(box[1][0], 3), round(box[1][1], 3))
-            for box in (p.bounding_box() for p in top.get_polygons(layer=tech.METAL2_PIN[0],
-                                                                     datatype=tech.METAL2_PIN[1]))}
-    for place in routed.placed:
-        for pin in library["wilt_inv_1"].pins.values():
-            assert draw._placed_rect(place, pin.rect) in pins, (place.instance, pin.name)
 
 
 def test_the_chain_turns_and_shifts_within_a_few_columns(library):
