@@ -203,8 +203,8 @@ def _pack(pieces, above, limit, spaced=()):
             if _fits(piece, placed) and _clear_of_spaced(piece, previous, spaced):
                 piece.track = track
                 placed.append(piece)
-        # a track left empty beside a spaced net frees the next one
-        if not placed and not previous:
+        # with spaced nets a track may stay empty, which frees the next one
+        if not placed and not (spaced and previous):
             raise RouteError(f"net {waiting[0].net} can't be placed on any track")
         waiting = [p for p in waiting if p.track is None]
         track, previous = track + 1, placed
