@@ -509,3 +509,72 @@ def test_delays_and_slews_hold_against_a_half_picosecond_step(tmp_path):
                 for kind in ("delay", "slew"):
                     key = f"{edge}_{kind}"
                     assert figures[key] == pytest.approx(fine[key], abs=2e-12), f"{name}: {key}"
+
+
+# LOW PULSES THAT CLEAR Q
+# A second deck, built here, holds each low pulse of the committed Liberty at
+# exactly its min_pulse_width_low in a state that needs the widest pulse: a
+# CLK low pulse that captures a 0, and a RESET_B low pulse with CLK high. Q
+# must fall past half its swing within PUSH_OUT times the Liberty's delay at
+# the sharpest slew and least load, and end within SETTLED of ground.
+
+LIBERTY_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+
+
+def fall_edge(cell, related, timing_type):
+    """index_1, index_2 and cell_fall of Q's arc from related."""
+    (edge,) = [inner for _, inner in groups(group(cell, "pin", "Q"), "timing")
+               if attribute(inner, "timing_type") == timing_type and attribute(inner, "related_pin") == related]
+    return table(edge, "cell_fall")
+
+
+def liberty_point(corner_name):
+    """The flip-flop's cell and its Run at the least load and quiet slew of the Liberty."""
+    from wilt.characterise.bench import read_ports
+    from wilt.characterise.corners import SLEWS_NS, read_corners
+    cell = group((ROOT / "cells" / "lib" / f"wilt_{corner_name}.lib").read_text(), "cell", "wilt_dfrbp_1")
+    (corner,) = [corner for corner in read_corners() if corner.name == corner_name]
+    slews, loads, _ = fall_edge(cell, "CLK", "rising_edge")
+    run = sequential.Run("wilt_dfrbp_1", str(NETLIST.resolve()), read_ports(NETLIST, "wilt_dfrbp_1"),
+                         corner, round(slews[0] / SLEWS_NS[0], 6), loads[0], slews[sequential.QUIET_SLEW])
+    return cell, run, slews[sequential.PULSE_SLEW]
+
+
+def low_pulse_sources(run, pin, width, slew):
+    """Q captures 1 and CLK stays high; for CLK, D then falls. pin goes low for width at 50 %.
+
+    Returns the sources and the pulse's first 50 % crossing.
+    """
+    sources = sequential.Sources()
+    quiet, ramp = run.ramp(run.quiet_slew), run.ramp(slew)
+    t = sources.edge(sequential.CLEAR, run.spacing, 1, quiet) + run.inner_settle
+    t = sources.edge(sequential.DATA, t, 1, quiet) + run.inner_settle
+    t = sources.edge(sequential.CLOCK, t, 1, quiet) + run.settle
+    if pin == sequential.CLOCK:
+        t = sources.edge(sequential.DATA, t, 0, quiet) + run.inner_settle
+    crossing = sources.edge(pin, t, 0, ramp)
+    sources.edge(pin, crossing + width - ramp / 2, 1, ramp)
+    return sources, crossing
+
+
+@pytest.mark.xfail(strict=True, reason="min_pulse_width_low is searched with a capture of 1 and with CLK "
+                                       "low only, and these states need a wider pulse")
+@pytest.mark.parametrize("corner_name", LIBERTY_CORNERS)
+@pytest.mark.parametrize("pin", [sequential.CLOCK, sequential.CLEAR])
+def test_a_low_pulse_of_the_liberty_width_clears_q_in_its_slowest_state(tmp_path, corner_name, pin):
+    from wilt.characterise.bench import models_path
+    cell, run, slew = liberty_point(corner_name)
+    width = float(attribute(group(cell, "pin", pin), "min_pulse_width_low")) * 1e-9
+    sources, crossing = low_pulse_sources(run, pin, width, slew)
+    if pin == sequential.CLOCK:
+        # Q follows the rising edge that ends the pulse
+        due = crossing + width + sequential.PUSH_OUT * fall_edge(cell, "CLK", "rising_edge")[2][0][0] * 1e-9
+    else:
+        due = crossing + sequential.PUSH_OUT * fall_edge(cell, "RESET_B", "clear")[2][0][0] * 1e-9
+    end = crossing + width + run.settle
+    measures = [f"meas tran due find v(Q) at={due!r}", f"meas tran last find v(Q) at={end!r}"]
+    text = sequential.deck(run, sources, end, measures, models_path(), sequential.TABLE_STEP * run.scale)
+    values = parse_values(run_deck(text, tmp_path), ("due", "last"))
+    vdd = run.corner.vdd
+    assert values["due"] < sequential.DELAY_SHARE * vdd, f"Q is {values['due']:.3g} V when due"
+    assert values["last"] < sequential.SETTLED * vdd, f"Q ends at {values['last']:.3g} V"
