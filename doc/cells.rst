@@ -221,8 +221,8 @@ RESET_B to Q, fall       194 ps          316 ps
 Setup, D rise / fall     91 / 61 ps      155 / 102 ps
 Hold, D rise / fall      -53 / 41 ps     -90 / 70 ps
 Recovery / removal       84 / -64 ps     148 / -112 ps
-CLK high / low pulse     170 / 157 ps    281 / 249 ps
-RESET_B low pulse        94 ps           151 ps
+CLK high / low pulse     170 / 192 ps    283 / 308 ps
+RESET_B low pulse        108 ps          173 ps
 CLK / D / RESET_B        4.0 / 5.3 / 19.2 fF  3.9 / 5.1 / 18.5 fF
 Leakage, mean            1.01 nW         4.79 nW
 =======================  ==============  ================

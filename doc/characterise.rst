@@ -78,7 +78,7 @@ and corner one leakage run and 25 runs for each side state of each arc. The
 four combinational cells have 18 side states over their arcs, so two corners
 need 910 runs, against the plan's budget of about 1,500. A pytest holds the
 count to that budget. The flip-flop adds, for each corner, its leakage run,
-25 capture runs, 100 clear runs and 57 searches of nine runs each, 639 runs
+25 capture runs, 100 clear runs and 62 searches of nine runs each, 684 runs
 a corner, and a pytest holds that count too. A run repeated for its output
 edges, an end of a search's range and a search in the full range count
 again when they are done.
@@ -86,20 +86,19 @@ again when they are done.
 The characteriser prints a line as each cell finishes at a corner, with the
 runs done against those planned, the CPU seconds of its runs and the time
 since the runs started. For the committed libraries, ``python -m
-wilt.characterise`` on four cores (``taskset -c 4-7``) on 2026-12-20 gave
-these lines in 409 s, with other jobs on the machine's other cores. The
-libraries before them took 610 s on two cores (``taskset -c 0,1``). The
-flip-flop's extra runs are output edges repeated with breakpoints, and no
-search left its narrow range.
+wilt.characterise --jobs 6`` on 2026-12-21 gave these lines in 249 s on the
+eight-core machine with no other flow running. The flip-flop's extra runs
+are output edges repeated with breakpoints, and no search left its narrow
+range.
 
 ==============  ===============  ===============  ===============  ===============
 Cell            Runs, typical    CPU-s, typical   Runs, slow       CPU-s, slow
 ==============  ===============  ===============  ===============  ===============
 wilt_inv_1      26 of 26         3                26 of 26         3
-wilt_nand2_1    51 of 51         11               51 of 51         11
-wilt_aoi21_1    126 of 126       45               126 of 126       45
-wilt_oaoi211_1  251 of 251       137              251 of 251       128
-wilt_dfrbp_1    665 of 639       517              664 of 639       522
+wilt_nand2_1    51 of 51         11               51 of 51         12
+wilt_aoi21_1    126 of 126       46               126 of 126       44
+wilt_oaoi211_1  251 of 251       138              251 of 251       131
+wilt_dfrbp_1    710 of 684       507              709 of 684       543
 ==============  ===============  ===============  ===============  ===============
 
 A run that fails to converge, loses a measurement or misses a limit stops
@@ -124,7 +123,7 @@ CLK to Q and Q_N       ``rising_edge`` tables over clock slew and load: a captur
 RESET_B to Q and Q_N   ``clear`` tables over RESET_B slew and load: a stored 1 cleared, at the slowest of the four CLK and D states, each output edge on its own
 Setup and hold         ``setup_rising`` and ``hold_rising`` for D rising and falling, 3 by 3 over clock and D slews 0, 2 and 4 of the grid
 Recovery and removal   ``recovery_rising`` and ``removal_rising`` for RESET_B rising, 3 by 3 over clock and RESET_B slews
-Pulse widths           ``min_pulse_width_high`` and ``_low`` of CLK and ``_low`` of RESET_B, with the sharpest edges of the grid
+Pulse widths           ``min_pulse_width_high`` and ``_low`` of CLK and ``_low`` of RESET_B, with the sharpest edges of the grid, each the greatest of its states: CLK pulses capture a 1 and a 0, and RESET_B clears a stored 1 in the four CLK and D states
 Pin capacitance        charge over swing: CLK on its edges that move no output, D on its edges with CLK low, RESET_B on a clear, at slew index 2 and the least load
 Leakage                12 states of CLK, D, RESET_B and Q, from an operating point with the latch nets set by ``.nodeset``
 Internal energy        each capture's energy split evenly between Q and Q_N, likewise each clear; CLK, D and RESET_B carry the energy of their edges that move no output
@@ -197,11 +196,12 @@ Each value outside its tolerance needs a reason in
 such value is an error too.
 
 The committed report compares the libraries of the run above with those at
-commit 4899045. Only the clear's energy moved, in Q's ``fall_power`` and
-Q_N's ``rise_power`` against RESET_B, now that it takes the greatest of the
-four states. It rose at 21 of the 25 points at typ_1p20V_25C, by up to
-77.8 %, and at 22 at slow_1p08V_125C, by up to 69.7 %. No other value
-changed.
+commit 8452f52. Only ``min_pulse_width_low`` of CLK and of RESET_B moved,
+now that each is the greatest of its states. CLK's rose by 22.6 % at
+typ_1p20V_25C and 23.4 % at slow_1p08V_125C, where a capture of 0 needs the
+longer low phase. RESET_B's rose by 14.35 % at both, where a clear with CLK
+high needs the longest pulse. Every other value stayed within its
+tolerance.
 
 Against the libraries before the present benches (commit 72125c9), every
 gate value stayed within tolerance. The flip-flop's changes were these.

@@ -364,3 +364,9 @@ its row in ``signoff/pending``.
        of dies a measured order needs. One die's order is a measurement
        with its confidence, never a check.
      - the pending row ``plan:study:stack-order``
+   * - 33
+     - Pulse widths in one state. A capture of 0 needs a longer CLK low
+       pulse, and a clear with CLK high a longer RESET_B pulse.
+     - wrong result on silicon
+     - Each width is the greatest over its states.
+     - ``tests/test_sequential.py``

@@ -460,8 +460,8 @@ def test_run_count_is_the_hand_count():
     # side states: inv 1, nand2 2, aoi21 1+1+3, oaoi211 5+3+1+1
     assert catalogue_runs() == 2 * (1 + 4 + 25 * 18)
     # the flip-flop: leakage, 25 capture decks and 25 clear decks in each of 4 side states,
-    # then 6 tables of 9 searches and 3 pulse widths, each nine halvings in nine decks
-    assert catalogue_runs(sequential=True) == 2 * (1 + 1 + 5 * 25 + (6 * 9 + 3) * 9)
+    # then 6 tables of 9 searches and 8 pulse searches, each nine halvings in nine decks
+    assert catalogue_runs(sequential=True) == 2 * (1 + 1 + 5 * 25 + (6 * 9 + 8) * 9)
 
 
 # SPECIFY DELAYS

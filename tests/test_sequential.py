@@ -135,9 +135,54 @@ def test_a_constraint_just_inside_an_end_of_the_full_range_is_found(monkeypatch,
 
 @pytest.mark.parametrize("share", [sequential.NARROW, 1.0])
 def test_pulse_widths_start_past_the_pin_ramp(share):
-    low, high = sequential.search_range(RUN, search("pulse_clock_high"), share)
+    low, high = sequential.search_range(RUN, search("pulse_clock_high_one"), share)
     assert low == pytest.approx(1.05 * RUN.ramp(0.06))
-    assert high - low == pytest.approx(2 * share * sequential.reach(RUN, search("pulse_clock_high")))
+    assert high - low == pytest.approx(2 * share * sequential.reach(RUN, search("pulse_clock_high_one")))
+
+
+# PULSE WIDTHS
+# Each width of the Liberty is the greatest of its searches.
+
+def pulse_searches(order):
+    kinds = [kind for kind in sequential.KINDS.values() if kind.pulse]
+    values = {kind.name: {(0, 0): (100 + number) * 1e-12} for number, kind in enumerate(kinds)}
+    return dict(sorted(values.items(), reverse=order == "reversed"))
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_each_pulse_width_is_the_greatest_of_its_searches(order):
+    from wilt.characterise.library import pulse_widths
+    found = pulse_widths("wilt_dfrbp_1", pulse_searches(order))
+    greatest = {}
+    for number, kind in enumerate(kind for kind in sequential.KINDS.values() if kind.pulse):
+        greatest[kind.width] = (100 + number) * 1e-12
+    assert found == greatest
+
+
+def test_a_pulse_width_with_no_search_is_refused():
+    from wilt.characterise.library import pulse_widths
+    searches = {name: values for name, values in pulse_searches("forward").items()
+                if sequential.KINDS[name].width != "pulse_clear_low"}
+    with pytest.raises(CharacteriseError, match="wilt_dfrbp_1: no search of pulse_clear_low"):
+        pulse_widths("wilt_dfrbp_1", searches)
+
+
+def test_clock_pulses_capture_both_values_and_reset_pulses_run_in_every_clk_and_d_state():
+    states = {width: set() for width in sequential.WIDTHS}
+    for kind in sequential.KINDS.values():
+        if not kind.pulse:
+            continue
+        stored, clock, data, clear = sequential.START[kind.name]
+        assert clear == 1
+        if kind.pin == sequential.CLOCK:
+            assert stored != data and kind.output == ("rise" if data else "fall"), kind.name
+            assert clock == (kind.width == "pulse_clock_low"), kind.name
+            states[kind.width].add(data)
+        else:
+            assert stored == 1 and kind.output == "fall", kind.name
+            states[kind.width].add((clock, data))
+    assert states == {"pulse_clock_high": {0, 1}, "pulse_clock_low": {0, 1},
+                      "pulse_clear_low": set(sequential.CLEAR_SIDES)}
 
 
 # STARTING STATES
@@ -341,6 +386,7 @@ def test_a_garbled_netlist_is_refused(tmp_path):
 ROOT = Path(__file__).resolve().parents[1]
 SETUPHOLD = re.compile(r"^\s*\$setuphold\(posedge CLK, (posedge|negedge) D, (-?[0-9.]+), (-?[0-9.]+)\);$",
                        re.MULTILINE)
+WIDTH = re.compile(r"^\s*\$width\((posedge|negedge) (\w+), ([0-9.]+)\);$", re.MULTILINE)
 
 
 def constraint_middle(body, timing_type, name):
@@ -362,6 +408,12 @@ def test_flipflop_checks_in_the_verilog_are_the_liberty_entries():
         # the Verilog prints whole ps
         assert setup == pytest.approx(constraint_middle(pin_d, "setup_rising", name), abs=0.0005 + 1e-9)
         assert hold == pytest.approx(constraint_middle(pin_d, "hold_rising", name), abs=0.0005 + 1e-9)
+    widths = {(edge, pin): float(value) for edge, pin, value in WIDTH.findall(verilog)}
+    cell = group(liberty, "cell", "wilt_dfrbp_1")
+    assert set(widths) == {("posedge", "CLK"), ("negedge", "CLK"), ("negedge", "RESET_B")}
+    for (edge, pin), value in widths.items():
+        name = "min_pulse_width_high" if edge == "posedge" else "min_pulse_width_low"
+        assert value == pytest.approx(float(attribute(group(cell, "pin", pin), name)), abs=0.0005 + 1e-9), pin
 
 
 # SECOND SIMULATIONS
@@ -392,7 +444,7 @@ def test_a_clock_pulse_of_the_liberty_width_captures_and_half_of_it_does_not(tmp
                if attribute(inner, "timing_type") == "rising_edge"]
     reference = table(edge, "cell_rise")[2][0][0] * 1e-9
     run = typical_run()
-    search = sequential.Search(sequential.KINDS["pulse_clock_high"], 0.02, 0.02, reference)
+    search = sequential.Search(sequential.KINDS["pulse_clock_high_one"], 0.02, 0.02, reference)
     values = sequential.simulate(sequential.constraint_deck(run, search, [width, width / 2], models_path()),
                                  sequential.constraint_values(search, 2), tmp_path, "pulse")
     assert sequential.verdicts(run, search, values, 2) == [True, False]
@@ -516,7 +568,8 @@ def test_delays_and_slews_hold_against_a_half_picosecond_step(tmp_path):
 # exactly its min_pulse_width_low in a state that needs the widest pulse: a
 # CLK low pulse that captures a 0, and a RESET_B low pulse with CLK high. Q
 # must fall past half its swing within PUSH_OUT times the Liberty's delay at
-# the sharpest slew and least load, and end within SETTLED of ground.
+# the sharpest slew and least load, and be within SETTLED of ground once the
+# outputs have had their settling time after that or after the pulse.
 
 LIBERTY_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 
@@ -557,24 +610,27 @@ def low_pulse_sources(run, pin, width, slew):
     return sources, crossing
 
 
-@pytest.mark.xfail(strict=True, reason="min_pulse_width_low is searched with a capture of 1 and with CLK "
-                                       "low only, and these states need a wider pulse")
+# At 0.9 of the width the pulse must fail, so that a width well over the
+# cell's need shows too.
+@pytest.mark.parametrize("share, clears", [(1.0, True), (0.9, False)], ids=["width", "short"])
 @pytest.mark.parametrize("corner_name", LIBERTY_CORNERS)
 @pytest.mark.parametrize("pin", [sequential.CLOCK, sequential.CLEAR])
-def test_a_low_pulse_of_the_liberty_width_clears_q_in_its_slowest_state(tmp_path, corner_name, pin):
+def test_a_low_pulse_of_the_liberty_width_clears_q_in_its_slowest_state(tmp_path, corner_name, pin, share,
+                                                                         clears):
     from wilt.characterise.bench import models_path
     cell, run, slew = liberty_point(corner_name)
-    width = float(attribute(group(cell, "pin", pin), "min_pulse_width_low")) * 1e-9
+    width = share * float(attribute(group(cell, "pin", pin), "min_pulse_width_low")) * 1e-9
     sources, crossing = low_pulse_sources(run, pin, width, slew)
     if pin == sequential.CLOCK:
         # Q follows the rising edge that ends the pulse
         due = crossing + width + sequential.PUSH_OUT * fall_edge(cell, "CLK", "rising_edge")[2][0][0] * 1e-9
     else:
         due = crossing + sequential.PUSH_OUT * fall_edge(cell, "RESET_B", "clear")[2][0][0] * 1e-9
-    end = crossing + width + run.settle
+    # the search's cycle ends as late
+    end = max(due, crossing + width + run.ramp(slew) / 2) + run.settle
     measures = [f"meas tran due find v(Q) at={due!r}", f"meas tran last find v(Q) at={end!r}"]
     text = sequential.deck(run, sources, end, measures, models_path(), sequential.TABLE_STEP * run.scale)
     values = parse_values(run_deck(text, tmp_path), ("due", "last"))
     vdd = run.corner.vdd
-    assert values["due"] < sequential.DELAY_SHARE * vdd, f"Q is {values['due']:.3g} V when due"
-    assert values["last"] < sequential.SETTLED * vdd, f"Q ends at {values['last']:.3g} V"
+    met = values["due"] < sequential.DELAY_SHARE * vdd and values["last"] < sequential.SETTLED * vdd
+    assert met == clears, f"Q is {values['due']:.3g} V when due and ends at {values['last']:.3g} V"

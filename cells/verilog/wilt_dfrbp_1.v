@@ -24,7 +24,7 @@ module wilt_dfrbp_1 (CLK, D, RESET_B, Q, Q_N);
     $setuphold(posedge CLK, negedge D, 0.061, 0.041);
     $recrem(posedge RESET_B, posedge CLK, 0.084, -0.064);
     $width(posedge CLK, 0.170);
-    $width(negedge CLK, 0.157);
-    $width(negedge RESET_B, 0.094);
+    $width(negedge CLK, 0.192);
+    $width(negedge RESET_B, 0.108);
   endspecify
 endmodule

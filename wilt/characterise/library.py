@@ -191,12 +191,16 @@ def searches_of(table_grid, captures, clears=None, floor=sequential.SEARCH_STEP)
                                            reference(captures, (i, 0), watched), floor)
                 found.append(((kind, i, j), search))
     sharp = sequential.PULSE_SLEW
-    for kind, figures, watched in (("pulse_clock_high", captures, "q_rise_delay"),
-                                   ("pulse_clock_low", captures, "q_rise_delay"),
-                                   ("pulse_clear_low", clears, "q_clear_delay")):
-        search = sequential.Search(sequential.KINDS[kind], slews[sharp], slews[sharp],
-                                   reference(figures, (sharp, 0), watched), floor)
-        found.append(((kind, sharp, sharp), search))
+    for kind in sequential.KINDS.values():
+        if not kind.pulse:
+            continue
+        if kind.pin == sequential.CLEAR:
+            figures, watched = clears, "q_clear_delay"
+        else:
+            figures, watched = captures, f"q_{kind.output}_delay"
+        search = sequential.Search(kind, slews[sharp], slews[sharp], reference(figures, (sharp, 0), watched),
+                                   floor)
+        found.append(((kind.name, sharp, sharp), search))
     return found
 
 
@@ -228,6 +232,19 @@ def register_runs(subject, ports, corner, scale):
     return table_grid, {load: sequential.Run(subject.name, str(subject.netlist), ports, corner, scale,
                                              load, quiet)
                         for load in table_grid.loads}
+
+
+def pulse_widths(cell, constraints):
+    """Each Liberty pulse width, the greatest of its kinds' searches."""
+    found = {}
+    for kind, values in constraints.items():
+        width = sequential.KINDS[kind].width
+        if width:
+            found[width] = max(found.get(width, 0.0), *values.values())
+    missing = [width for width in sequential.WIDTHS if width not in found]
+    if missing:
+        raise CharacteriseError(f"{cell}: no search of {', '.join(missing)}")
+    return found
 
 
 def flipflop_cell(subject, table_grid, figures):
@@ -275,8 +292,7 @@ def flipflop_cell(subject, table_grid, figures):
     order = sequential.CONSTRAINT_SLEWS
     tables = {kind: [[values[i, j] for j in order] for i in order]
               for kind, values in constraints.items() if not sequential.KINDS[kind].pulse}
-    pulses = {kind: next(iter(values.values())) for kind, values in constraints.items()
-              if sequential.KINDS[kind].pulse}
+    pulses = pulse_widths(subject.name, constraints)
     return dict(name=subject.name, kind="flipflop", area=subject.area, grid=table_grid,
                 constraint_slews=tuple(table_grid.slews[k] for k in order), pins=pins,
                 leakage=figures["leakage"], clock_tables=clock_tables, clear_tables=clear_tables,

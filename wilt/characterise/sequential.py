@@ -506,10 +506,11 @@ class Kind:
     name: str
     pin: str            # the constrained pin
     output: str         # Q edge that must come on time, or "low" where Q must stay low
+    width: str = ""     # the pulse width of the Liberty that a pulse kind bounds
 
     @property
     def pulse(self):
-        return self.name.startswith("pulse")
+        return bool(self.width)
 
 
 KINDS = {kind.name: kind for kind in (
@@ -519,10 +520,18 @@ KINDS = {kind.name: kind for kind in (
     Kind("hold_fall", DATA, "rise"),
     Kind("recovery", CLEAR, "rise"),
     Kind("removal", CLEAR, "low"),
-    Kind("pulse_clock_high", CLOCK, "rise"),
-    Kind("pulse_clock_low", CLOCK, "rise"),
-    Kind("pulse_clear_low", CLEAR, "fall"),
+    # A width is searched in each state it may need, and the greatest is taken:
+    # CLK pulses capture a 1 and a 0, RESET_B pulses run at each level of CLK and D.
+    Kind("pulse_clock_high_one", CLOCK, "rise", "pulse_clock_high"),
+    Kind("pulse_clock_high_zero", CLOCK, "fall", "pulse_clock_high"),
+    Kind("pulse_clock_low_one", CLOCK, "rise", "pulse_clock_low"),
+    Kind("pulse_clock_low_zero", CLOCK, "fall", "pulse_clock_low"),
+    Kind("pulse_clear_low_clock_low_data_low", CLEAR, "fall", "pulse_clear_low"),
+    Kind("pulse_clear_low_clock_low_data_high", CLEAR, "fall", "pulse_clear_low"),
+    Kind("pulse_clear_low_clock_high_data_low", CLEAR, "fall", "pulse_clear_low"),
+    Kind("pulse_clear_low_clock_high_data_high", CLEAR, "fall", "pulse_clear_low"),
 )}
+WIDTHS = ("pulse_clock_high", "pulse_clock_low", "pulse_clear_low")
 
 
 @dataclass(frozen=True)
@@ -544,8 +553,8 @@ def reach(run, search):
 
 
 # Stored Q, then CLK, D and RESET_B, just before the test events of each kind.
-# hold_rise has D at the 0 it must capture, pulse_clock_low a 1 taken in while
-# the high clock shuts the master.
+# hold_rise has D at the 0 it must capture, and a CLK low pulse the value it
+# takes in while the high clock shuts the master.
 START = {
     "setup_rise": (0, 0, 0, 1),
     "setup_fall": (1, 0, 1, 1),
@@ -553,9 +562,14 @@ START = {
     "hold_fall": (0, 0, 1, 1),
     "recovery": (0, 0, 1, 0),
     "removal": (0, 0, 1, 0),
-    "pulse_clock_high": (0, 0, 1, 1),
-    "pulse_clock_low": (0, 1, 1, 1),
-    "pulse_clear_low": (1, 0, 1, 1),
+    "pulse_clock_high_one": (0, 0, 1, 1),
+    "pulse_clock_high_zero": (1, 0, 0, 1),
+    "pulse_clock_low_one": (0, 1, 1, 1),
+    "pulse_clock_low_zero": (1, 1, 0, 1),
+    "pulse_clear_low_clock_low_data_low": (1, 0, 0, 1),
+    "pulse_clear_low_clock_low_data_high": (1, 0, 1, 1),
+    "pulse_clear_low_clock_high_data_low": (1, 1, 0, 1),
+    "pulse_clear_low_clock_high_data_high": (1, 1, 1, 1),
 }
 
 
@@ -620,18 +634,18 @@ def add_cycle(sources, run, search, start, margin, room, first=False):
         level = 0 if kind.name == "hold_fall" else 1
         sources.edge(CLOCK, test, 1, clock)
         sources.edge(kind.pin, crossing + margin - pin / 2, level, pin)
-    elif kind.name == "pulse_clock_high":
+    elif kind.width == "pulse_clock_high":
         test = ready
         crossing = test + clock / 2
         sources.edge(CLOCK, test, 1, clock)
         sources.edge(CLOCK, test + margin, 0, clock)
-    elif kind.name == "pulse_clock_low":
+    elif kind.width == "pulse_clock_low":
         test = ready + room
         crossing = test + clock / 2
         sources.edge(CLOCK, test - margin, 0, clock)
         sources.edge(CLOCK, test, 1, clock)
         after = PUSH_OUT * search.reference + run.settle
-    elif kind.name == "pulse_clear_low":
+    elif kind.width == "pulse_clear_low":
         test = ready
         crossing = test + pin / 2
         sources.edge(CLEAR, test, 0, pin)
