@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 import re
 from pathlib import Path
@@ -421,19 +422,34 @@ def test_flipflop_checks_in_the_verilog_are_the_liberty_entries():
 # each is run again here at one point of the typical corner.
 
 NETLIST = ROOT / "build" / "extracted" / "wilt_dfrbp_1.spice"
+LIBERTY_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+
+
+def fall_edge(cell, related, timing_type):
+    """index_1, index_2 and cell_fall of Q's arc from related."""
+    (edge,) = [inner for _, inner in groups(group(cell, "pin", "Q"), "timing")
+               if attribute(inner, "timing_type") == timing_type and attribute(inner, "related_pin") == related]
+    return table(edge, "cell_fall")
+
+
+def liberty_point(corner_name):
+    """The flip-flop's cell and its Run at the least load and quiet slew of the Liberty."""
+    from wilt.characterise.bench import read_ports
+    from wilt.characterise.corners import SLEWS_NS, read_corners
+    cell = group((ROOT / "cells" / "lib" / f"wilt_{corner_name}.lib").read_text(), "cell", "wilt_dfrbp_1")
+    (corner,) = [corner for corner in read_corners() if corner.name == corner_name]
+    slews, loads, _ = fall_edge(cell, "CLK", "rising_edge")
+    run = sequential.Run("wilt_dfrbp_1", str(NETLIST.resolve()), read_ports(NETLIST, "wilt_dfrbp_1"),
+                         corner, round(slews[0] / SLEWS_NS[0], 6), loads[0], slews[sequential.QUIET_SLEW])
+    return cell, run, slews[sequential.PULSE_SLEW]
 
 
 def typical_cell():
-    liberty = (ROOT / "cells" / "lib" / "wilt_typ_1p20V_25C.lib").read_text()
-    return group(liberty, "cell", "wilt_dfrbp_1")
+    return liberty_point(LIBERTY_CORNERS[0])[0]
 
 
 def typical_run(load=0.001):
-    from wilt.characterise.bench import read_ports
-    from wilt.characterise.corners import read_corners
-    corner = read_corners()[0]
-    return sequential.Run("wilt_dfrbp_1", str(NETLIST.resolve()), read_ports(NETLIST, "wilt_dfrbp_1"),
-                          corner, 1.0, load, 0.18)
+    return dataclasses.replace(liberty_point(LIBERTY_CORNERS[0])[1], load=load)
 
 
 def test_a_clock_pulse_of_the_liberty_width_captures_and_half_of_it_does_not(tmp_path):
@@ -570,27 +586,6 @@ def test_delays_and_slews_hold_against_a_half_picosecond_step(tmp_path):
 # must fall past half its swing within PUSH_OUT times the Liberty's delay at
 # the sharpest slew and least load, and be within SETTLED of ground once the
 # outputs have had their settling time after that or after the pulse.
-
-LIBERTY_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
-
-
-def fall_edge(cell, related, timing_type):
-    """index_1, index_2 and cell_fall of Q's arc from related."""
-    (edge,) = [inner for _, inner in groups(group(cell, "pin", "Q"), "timing")
-               if attribute(inner, "timing_type") == timing_type and attribute(inner, "related_pin") == related]
-    return table(edge, "cell_fall")
-
-
-def liberty_point(corner_name):
-    """The flip-flop's cell and its Run at the least load and quiet slew of the Liberty."""
-    from wilt.characterise.bench import read_ports
-    from wilt.characterise.corners import SLEWS_NS, read_corners
-    cell = group((ROOT / "cells" / "lib" / f"wilt_{corner_name}.lib").read_text(), "cell", "wilt_dfrbp_1")
-    (corner,) = [corner for corner in read_corners() if corner.name == corner_name]
-    slews, loads, _ = fall_edge(cell, "CLK", "rising_edge")
-    run = sequential.Run("wilt_dfrbp_1", str(NETLIST.resolve()), read_ports(NETLIST, "wilt_dfrbp_1"),
-                         corner, round(slews[0] / SLEWS_NS[0], 6), loads[0], slews[sequential.QUIET_SLEW])
-    return cell, run, slews[sequential.PULSE_SLEW]
 
 
 def low_pulse_sources(run, pin, width, slew):
