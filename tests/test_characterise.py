@@ -11,10 +11,10 @@ from wilt import tech
 from wilt.catalogue import CELLS, STAGE_CELLS
 from wilt.characterise import CharacteriseError
 from wilt.characterise.__main__ import flipflop_timing, main
-from wilt.characterise.arcs import Arc, arcs_of
-from wilt.characterise.bench import (ARC_VALUES, EDGE_STEPS, MARK_REACH, MARK_SHARE, Point, arc_deck,
-                                     arc_figures, check_ports, coarse_edges, edge_marks, models_path,
-                                     read_ports, sampled_run)
+from wilt.characterise.arcs import Arc, arcs_of, describe
+from wilt.characterise.bench import (ARC_VALUES, EDGE_STEPS, MARK_REACH, MARK_SHARE, SLEW_HIGH, SLEW_LOW,
+                                     Point, arc_deck, arc_figures, check_ports, coarse_edges, edge_marks,
+                                     models_path, read_ports, sampled_run)
 from wilt.characterise.compare import (FLIPFLOPS, chosen, figures, flipflop_figures, flipflop_report,
                                        report)
 from wilt.characterise.corners import (LIMITS, LOADS_PF, SLEWS_NS, Corner, Grid, grid, read_corners,
@@ -353,6 +353,72 @@ def test_step_is_fine_enough(tmp_path):
     reference = parse_values(run_deck(fine, tmp_path / "fine"), names)
     for name in names:
         assert coarse[name] == pytest.approx(reference[name], rel=0.005), name
+
+
+# SETTLED EDGES
+# A deck of our own, apart from the characteriser's: A falls from its
+# operating point, so the pull-up's inner nodes start from rest. The
+# committed Liberty must hold within 5 % or 2 ps at the sharpest slew and the
+# least load, at the side state with the greatest delay.
+
+SETTLED_LIBERTY = ROOT / "cells" / "lib" / f"wilt_{TYPICAL.name}.lib"
+SETTLED_TOLERANCE = (0.05, 2e-12)
+SETTLED_MISS = pytest.mark.xfail(strict=True, reason="the characteriser measures the rise a window "
+                                 "after the fall, before the pull-up's inner nodes have settled")
+
+
+def falling_input_deck(netlist, ports, state, slew, load):
+    ramp = slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+    start = 0.1e-9
+    lines = [f"* wilt_oaoi211_1 A falling from its operating point ({describe(state)})",
+             f".lib {models_path()} mos_{TYPICAL.process}",
+             f".temp {TYPICAL.temp!r}",
+             f".include {netlist}",
+             f"vdd VDD 0 {VDD!r}",
+             "vss VSS 0 0",
+             f"vin A 0 pwl(0 {VDD!r} {start!r} {VDD!r} {start + ramp!r} 0)"]
+    lines += [f"vside_{pin} {pin} 0 {VDD if value else 0.0!r}" for pin, value in state]
+    lines += [f"cload Y 0 {load!r}p",
+              f"xdut {' '.join(ports)} wilt_oaoi211_1",
+              ".control",
+              "set num_threads=1",
+              "tran 0.25p 0.5n 0 0.25p",
+              f"meas tran delay trig v(A) val={VDD / 2!r} fall=1 targ v(Y) val={VDD / 2!r} rise=1",
+              f"meas tran transition trig v(Y) val={SLEW_LOW * VDD!r} rise=1 "
+              f"targ v(Y) val={SLEW_HIGH * VDD!r} rise=1",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+@pytest.fixture(scope="module")
+def settled_rise(tmp_path_factory):
+    """cell_rise and rise_transition of A to Y at the committed table's first point, in s,
+    from the side state with the greatest delay."""
+    netlist = EXTRACTED / "wilt_oaoi211_1.spice"
+    ports = read_ports(netlist, "wilt_oaoi211_1")
+    timing = arc(SETTLED_LIBERTY.read_text(), "wilt_oaoi211_1", "A", "timing")
+    slews, loads, _ = table(timing, "cell_rise")
+    (pin_a,) = [each for each in arcs_of("!(D | A & (B | C))") if each.pin == "A"]
+    folder = tmp_path_factory.mktemp("settled")
+    found = []
+    for number, state in enumerate(pin_a.states):
+        deck = falling_input_deck(netlist, ports, state, slews[0], loads[0])
+        values = parse_values(run_deck(deck, folder / str(number)), ("delay", "transition"))
+        found.append((state, {"cell_rise": values["delay"], "rise_transition": values["transition"]}))
+    _, chosen = worst(found, "cell_rise")
+    committed = {name: table(timing, name)[2][0][0] * 1e-9 for name in chosen}
+    return chosen, committed
+
+
+@pytest.mark.parametrize("name", [pytest.param("cell_rise", marks=SETTLED_MISS),
+                                  pytest.param("rise_transition", marks=SETTLED_MISS)])
+def test_a_rise_from_rest_meets_the_committed_liberty(settled_rise, name):
+    measured, committed = settled_rise
+    share, floor = SETTLED_TOLERANCE
+    error = abs(measured[name] - committed[name])
+    assert error <= max(share * committed[name], floor), (name, measured[name], committed[name])
 
 
 # OUTPUT EDGES
