@@ -84,17 +84,16 @@ wilt_inv_1 and wilt_nand2_1, at typ_1p20V_25C, on the same grid. The table
 is the report committed beside this note, pin A to Y at an input slew of
 0.06 ns and a load of 0.015 pF. It comes from ``python -m
 wilt.characterise.compare`` (the last step of ``make kit-comparison``) on
-four cores on 2026-12-20, with the present characteriser, and no figure
-differs from the run of 2026-12-19. Leakage is the mean over the input
-states, and energy is rise_power plus fall_power at that point.
+2026-12-21, with the present characteriser. Leakage is the mean over the
+input states, and energy is rise_power plus fall_power at that point.
 
 ================  ==========  =========  =========  =========  =========  =========  ==========  =========
 Cell              Area (um²)  Rise (ps)  Fall (ps)  Slew rise  Slew fall  C(A) (fF)  Leak (pW)   E (fJ)
 ================  ==========  =========  =========  =========  =========  =========  ==========  =========
 wilt_inv_1        7.26        68.1       68.6       55.3       50.6       3.82       68.8        3.73
-sg13g2_inv_1      5.44        76.3       67.8       67.6       50.7       3.09       58.0        3.53
-wilt_nand2_1      10.89       72.6       66.5       59.3       50.8       5.22       113.8       6.19
-sg13g2_nand2_1    7.26        79.2       102.5      70.3       95.5       3.31       73.7        4.79
+sg13g2_inv_1      5.44        76.3       67.8       67.6       50.7       3.10       58.0        3.53
+wilt_nand2_1      10.89       72.6       66.5       59.3       50.8       5.23       113.8       6.19
+sg13g2_nand2_1    7.26        79.2       102.5      70.3       95.5       3.31       73.7        4.80
 ================  ==========  =========  =========  =========  =========  =========  ==========  =========
 
 - The kit's NAND2 falls about 30 % slower than it rises, because its

@@ -12,10 +12,19 @@ blocks. ``make views`` copies both under ``cells/``, and signoff's
 Benches
 -------
 
-One ngspice run covers one table point of one arc at one side state. The
-input rises and then falls as straight ramps, each followed by a window in
-which the output settles. The supplies are ideal sources, the side inputs
-sit on ideal sources at a rail, and the load is a capacitor to ground.
+One ngspice run covers one table point of one arc at one side state. It
+holds two instances of the cell. In one the input rises and in the other it
+falls, each as a straight ramp from that instance's operating point,
+followed by a window in which the outputs settle. The supplies are ideal
+sources, one for each instance, the side inputs sit on shared ideal sources
+at a rail, and each load is a capacitor to ground.
+
+- Each edge starts from rest. The inner nodes of a stack leak to rest over
+  nanoseconds, so an edge soon after the opposite one would start with
+  them still charged and run fast.
+  ``test_a_rise_from_rest_meets_the_committed_liberty`` runs the A to Y
+  rise of wilt_oaoi211_1 in a deck of its own, from an operating point with
+  A high, and holds the committed typical Liberty to it within 5 % or 2 ps.
 
 - Delay runs from the input's 50 % to the output's 50 %. Slew runs from
   20 % to 80 % with ``slew_derate_from_library : 1``, as in the kit's
@@ -23,11 +32,12 @@ sit on ideal sources at a rail, and the load is a capacitor to ground.
 - A window lasts two ramps plus five time constants of a 6 kOhm driver on
   the load and 5 fF. The output must end within 1 % of its rail, or the run
   is an error.
-- The step of a gate's run is a 400th of its window. A throwaway
-  comparison on five points of wilt_oaoi211_1 at typ_1p20V_25C against
-  0.2 ps steps kept delays and slews within 0.3 % or 0.1 ps, and input
-  capacitance within 2 %. The pytest ``test_step_is_fine_enough`` holds
-  one point to 0.5 %.
+- The step of a gate's run is a 400th of its window. A comparison against
+  0.2 ps steps on 2026-12-21, from a script we did not commit, ran pin A of
+  wilt_oaoi211_1 at typ_1p20V_25C at its first side state, at the four
+  corners and the centre of the grid. It kept delays and slews within
+  0.3 % and input capacitance within 1 %. The pytest
+  ``test_step_is_fine_enough`` holds one point to 0.5 %.
 - Every output edge must hold at least three timepoints between its 20 %
   and 80 % crossings. Where the step is coarser, the run is repeated with
   breakpoints across the edge, a ninth of the slew that the first run
@@ -62,7 +72,7 @@ Arc                    one a pin, with no ``when``
 Side state             each table point and output edge at the state whose delay is greatest; its slew and energy go with it
 Pin capacitance        input charge over the swing, at slew index 2 and the least load, the greatest over side states and both edges
 Leakage                every input state from an operating point, the supply's power plus that of the inputs held high
-Internal energy        the supply's energy in each window less its leakage and, where the output rises, less the load's CV²
+Internal energy        each instance's supply energy over its window less its leakage and, where the output rises, less the load's CV²
 =====================  ===========================================================
 
 The ``specify`` delays are the first corner's ``cell_rise`` and
@@ -86,19 +96,19 @@ again when they are done.
 The characteriser prints a line as each cell finishes at a corner, with the
 runs done against those planned, the CPU seconds of its runs and the time
 since the runs started. For the committed libraries, ``python -m
-wilt.characterise --jobs 6`` on 2026-12-21 gave these lines in 249 s on the
-eight-core machine with no other flow running. The flip-flop's extra runs
-are output edges repeated with breakpoints, and no search left its narrow
-range.
+wilt.characterise --jobs 6`` on 2026-12-21 gave these lines in 243 s on the
+eight-core machine, beside a one-core ngspice probe. The flip-flop's extra
+runs are output edges repeated with breakpoints, and no search left its
+narrow range.
 
 ==============  ===============  ===============  ===============  ===============
 Cell            Runs, typical    CPU-s, typical   Runs, slow       CPU-s, slow
 ==============  ===============  ===============  ===============  ===============
 wilt_inv_1      26 of 26         3                26 of 26         3
-wilt_nand2_1    51 of 51         11               51 of 51         12
-wilt_aoi21_1    126 of 126       46               126 of 126       44
-wilt_oaoi211_1  251 of 251       138              251 of 251       131
-wilt_dfrbp_1    710 of 684       507              709 of 684       543
+wilt_nand2_1    51 of 51         11               51 of 51         11
+wilt_aoi21_1    126 of 126       49               126 of 126       46
+wilt_oaoi211_1  251 of 251       137              251 of 251       130
+wilt_dfrbp_1    710 of 684       521              709 of 684       497
 ==============  ===============  ===============  ===============  ===============
 
 A run that fails to converge, loses a measurement or misses a limit stops
@@ -196,15 +206,21 @@ Each value outside its tolerance needs a reason in
 such value is an error too.
 
 The committed report compares the libraries of the run above with those at
-commit 8452f52. Only ``min_pulse_width_low`` of CLK and of RESET_B moved,
-now that each is the greatest of its states. CLK's rose by 22.6 % at
-typ_1p20V_25C and 23.4 % at slow_1p08V_125C, where a capture of 0 needs the
-longer low phase. RESET_B's rose by 14.35 % at both, where a clear with CLK
-high needs the longest pulse. Every other value stayed within its
-tolerance.
+commit 298923e, whose benches measured each rise a window after the fall.
+Only the rising outputs of pins A, B and C of wilt_oaoi211_1 and of pin B1
+of wilt_aoi21_1 moved, and the input capacitance of those pins.
 
-Against the libraries before the present benches (commit 72125c9), every
-gate value stayed within tolerance. The flip-flop's changes were these.
+- ``cell_rise`` rose by 1.0 to 16.3 %, most at A of wilt_oaoi211_1 at the
+  sharpest slew and 1 fF at typ_1p20V_25C.
+- ``rise_transition`` moved by -11.5 to +8.2 %.
+- ``rise_power`` rose by up to 13.1 %.
+- ``fall_capacitance``, and with it ``capacitance``, rose by up to 3.6 %.
+
+Every other value, the flip-flop's included, stayed within its tolerance.
+
+The step rule and breakpoints of the present benches were compared in the
+same way against the libraries of commit 72125c9. Every gate value stayed
+within tolerance there, and the flip-flop's changes were these.
 
 - Slews at the two slowest clock and RESET_B edges and the lower loads fell
   by up to 52 ps, where the old step followed the input ramp.

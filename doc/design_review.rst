@@ -370,3 +370,9 @@ its row in ``signoff/pending``.
      - wrong result on silicon
      - Each width is the greatest over its states.
      - ``tests/test_sequential.py``
+   * - 34
+     - Rising delays from a charged stack. A rise measured a window after
+       the fall starts with the pull-up's inner nodes charged.
+     - wrong result on silicon
+     - Each input edge drives its own instance from its operating point.
+     - ``tests/test_characterise.py``

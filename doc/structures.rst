@@ -506,7 +506,7 @@ We compare the bench's period with two other methods.
 - ``tests/test_ring.py`` walks the loop through the committed typical
   Liberty, each stage loaded by the next stage's pin, 2 fF of wire and the
   flip-flop's CLK at the tap, with each input slew the previous output's.
-  It gives 1.757 ns at tt and 1.2 V against 1.823 ns in the committed
+  It gives 1.793 ns at tt and 1.2 V against 1.823 ns in the committed
   study table, and must agree within 25 %.
 
 Divider count and fault

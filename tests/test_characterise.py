@@ -355,6 +355,34 @@ def test_step_is_fine_enough(tmp_path):
         assert coarse[name] == pytest.approx(reference[name], rel=0.005), name
 
 
+# INSTANCES
+# Each input edge drives its own instance, which starts at the rail before
+# that edge, and the side inputs are shared.
+
+def test_each_input_edge_starts_its_own_instance_at_rest():
+    deck = arc_deck(inverter_point(), models_path())
+    sources = dict(re.findall(r"^(vin_\w+) \S+ 0 pwl\((.*)\)$", deck, flags=re.MULTILINE))
+    levels = {name: [float(value) for value in shape.split()[1::2]] for name, shape in sources.items()}
+    assert levels == {"vin_up": [0.0, 0.0, VDD], "vin_down": [VDD, VDD, 0.0]}
+    instances = re.findall(r"^x(\w+) (.*) wilt_inv_1$", deck, flags=re.MULTILINE)
+    assert instances == [("up", "up_A up_Y up_VDD VSS"), ("down", "down_A down_Y down_VDD VSS")]
+
+
+def test_side_inputs_are_shared_by_both_instances():
+    netlist = EXTRACTED / "wilt_oaoi211_1.spice"
+    (pin_a,) = [each for each in arcs_of("!(D | A & (B | C))") if each.pin == "A"]
+    point = Point("wilt_oaoi211_1", str(netlist), read_ports(netlist, "wilt_oaoi211_1"), TYPICAL, "A",
+                  pin_a.sense, pin_a.states[0], SLEWS_NS[0], LOADS_PF[0], (0, 0), 1.0, 1.0)
+    deck = arc_deck(point, models_path())
+    for pin, value in pin_a.states[0]:
+        found = re.findall(rf"^vside_{pin} (\S+) 0 (\S+)$", deck, flags=re.MULTILINE)
+        assert found == [(pin, repr(VDD if value else 0.0))]
+    for instance in ("up", "down"):
+        (nodes,) = re.findall(rf"^x{instance} (.*) wilt_oaoi211_1$", deck, flags=re.MULTILINE)
+        own = {f"{instance}_A", f"{instance}_Y", f"{instance}_VDD"}
+        assert set(nodes.split()) == own | {"VSS", "B", "C", "D"}
+
+
 # SETTLED EDGES
 # A deck of our own, apart from the characteriser's: A falls from its
 # operating point, so the pull-up's inner nodes start from rest. The
@@ -363,8 +391,6 @@ def test_step_is_fine_enough(tmp_path):
 
 SETTLED_LIBERTY = ROOT / "cells" / "lib" / f"wilt_{TYPICAL.name}.lib"
 SETTLED_TOLERANCE = (0.05, 2e-12)
-SETTLED_MISS = pytest.mark.xfail(strict=True, reason="the characteriser measures the rise a window "
-                                 "after the fall, before the pull-up's inner nodes have settled")
 
 
 def falling_input_deck(netlist, ports, state, slew, load):
@@ -412,8 +438,7 @@ def settled_rise(tmp_path_factory):
     return chosen, committed
 
 
-@pytest.mark.parametrize("name", [pytest.param("cell_rise", marks=SETTLED_MISS),
-                                  pytest.param("rise_transition", marks=SETTLED_MISS)])
+@pytest.mark.parametrize("name", ["cell_rise", "rise_transition"])
 def test_a_rise_from_rest_meets_the_committed_liberty(settled_rise, name):
     measured, committed = settled_rise
     share, floor = SETTLED_TOLERANCE

@@ -564,7 +564,7 @@ def test_unreadable_waves_are_refused(tmp_path):
 # SECOND METHOD
 # A hand estimate of the committed ring's period from the typical Liberty
 # tables, against the ring study's period at tt and 1.2 V. The estimate comes
-# to 1.76 ns; the extracted 17-stage ring ran 1.82 ns at the reference step.
+# to 1.79 ns; the extracted 17-stage ring ran 1.82 ns at the reference step.
 
 WIRE = 0.002
 AGREEMENT = 0.25

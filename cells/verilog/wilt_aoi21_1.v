@@ -10,6 +10,6 @@ module wilt_aoi21_1 (A1, A2, B1, Y);
     // wilt_typ_1p20V_25C.lib at input slew 0.18 ns and load 0.015 pF
     (A1 => Y) = (0.119, 0.118);
     (A2 => Y) = (0.124, 0.117);
-    (B1 => Y) = (0.124, 0.146);
+    (B1 => Y) = (0.127, 0.146);
   endspecify
 endmodule

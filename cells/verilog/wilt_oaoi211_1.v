@@ -10,8 +10,8 @@ module wilt_oaoi211_1 (D, A, B, C, Y);
   specify
     // wilt_typ_1p20V_25C.lib at input slew 0.18 ns and load 0.015 pF
     (D => Y) = (0.119, 0.133);
-    (A => Y) = (0.141, 0.140);
-    (B => Y) = (0.130, 0.135);
-    (C => Y) = (0.126, 0.142);
+    (A => Y) = (0.149, 0.140);
+    (B => Y) = (0.134, 0.135);
+    (C => Y) = (0.134, 0.142);
   endspecify
 endmodule

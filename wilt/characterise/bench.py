@@ -155,6 +155,13 @@ def edges(sense):
     return ("fall", "rise") if sense == "negative_unate" else ("rise", "fall")
 
 
+# Each input edge drives its own instance from that instance's operating
+# point. The inner nodes of a stack leak to rest over nanoseconds, so an edge
+# a window after the opposite one starts with them still charged and runs
+# fast.
+INSTANCES = ("up", "down")
+
+
 def schedule(point):
     ramp = point.slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
     resistance = DRIVE_RESISTANCE * point.scale / point.drive
@@ -162,23 +169,22 @@ def schedule(point):
     window = 2 * ramp + settle + LEAD_TIME * point.scale
     start = LEAD_TIME * point.scale
     step = window / STEPS_PER_WINDOW
-    # the run goes two steps past the last window, so that its end is a timepoint
-    return dict(ramp=ramp, window=window, rise_at=start, fall_at=start + window,
-                end=start + 2 * window, stop=start + 2 * window + 2 * step, step=step)
+    # the run goes two steps past the window, so that its end is a timepoint
+    return dict(ramp=ramp, window=window, start=start, end=start + window,
+                stop=start + window + 2 * step, step=step)
 
 
 def arc_deck(point, models, marks=()):
     vdd = point.corner.vdd
     times = schedule(point)
-    ramp, rise_at, fall_at, end = times["ramp"], times["rise_at"], times["fall_at"], times["end"]
+    ramp, start, end = times["ramp"], times["start"], times["end"]
     sides = dict(point.state)
-    out_up, out_down = edges(point.sense)
+    outputs = dict(zip(INSTANCES, edges(point.sense)))
     half, low, high = DELAY_SHARE * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    levels = {"up": (0.0, vdd), "down": (vdd, 0.0)}
 
-    def slew_measure(name, edge):
-        first, last = (low, high) if edge == "rise" else (high, low)
-        return (f"meas tran {name} trig v({OUTPUT}) val={first!r} {edge}=1 "
-                f"targ v({OUTPUT}) val={last!r} {edge}=1")
+    def net(instance, port):
+        return port if port in sides or port == "VSS" else f"{instance}_{port}"
 
     lines = [
         f"* {point.name()}",
@@ -187,35 +193,33 @@ def arc_deck(point, models, marks=()):
         f".include {point.netlist}",
         "",
         "* SUPPLIES AND INPUTS",
-        f"vdd VDD 0 {vdd!r}",
         "vss VSS 0 0",
-        f"vin {point.pin} 0 pwl(0 0 {rise_at!r} 0 {rise_at + ramp!r} {vdd!r} "
-        f"{fall_at!r} {vdd!r} {fall_at + ramp!r} 0)",
     ]
     lines += [f"vside_{pin} {pin} 0 {vdd if value else 0.0!r}" for pin, value in sides.items()]
-    lines += [f"cload {OUTPUT} 0 {point.load!r}p",
-              marks_source(marks),
-              f"xdut {' '.join(point.ports)} {point.cell}",
+    for instance in INSTANCES:
+        before, after = levels[instance]
+        lines += [f"vdd_{instance} {instance}_VDD 0 {vdd!r}",
+                  f"vin_{instance} {instance}_{point.pin} 0 pwl(0 {before!r} {start!r} {before!r} "
+                  f"{start + ramp!r} {after!r})",
+                  f"cload_{instance} {instance}_{OUTPUT} 0 {point.load!r}p",
+                  f"x{instance} {' '.join(net(instance, port) for port in point.ports)} {point.cell}"]
+    lines += [marks_source(marks),
               "",
               "* EDGES",
               ".control",
               "set num_threads=1",
-              f"tran {times['step']!r} {times['stop']!r} 0 {times['step']!r}",
-              f"meas tran delay_up trig v({point.pin}) val={half!r} rise=1 "
-              f"targ v({OUTPUT}) val={half!r} {out_up}=1",
-              f"meas tran delay_down trig v({point.pin}) val={half!r} fall=1 "
-              f"targ v({OUTPUT}) val={half!r} {out_down}=1",
-              slew_measure("slew_up", out_up),
-              slew_measure("slew_down", out_down),
-              f"meas tran charge_up integ i(vin) from={rise_at!r} to={fall_at!r}",
-              f"meas tran charge_down integ i(vin) from={fall_at!r} to={end!r}",
-              f"meas tran supply_up integ i(vdd) from={rise_at!r} to={fall_at!r}",
-              f"meas tran supply_down integ i(vdd) from={fall_at!r} to={end!r}",
-              f"meas tran out_up find v({OUTPUT}) at={fall_at!r}",
-              f"meas tran out_down find v({OUTPUT}) at={end!r}",
-              ".endc",
-              ".end",
-              ""]
+              f"tran {times['step']!r} {times['stop']!r} 0 {times['step']!r}"]
+    for instance, edge in zip(INSTANCES, ("rise", "fall")):
+        output, out_edge = f"{instance}_{OUTPUT}", outputs[instance]
+        first, last = (low, high) if out_edge == "rise" else (high, low)
+        lines += [f"meas tran delay_{instance} trig v({instance}_{point.pin}) val={half!r} {edge}=1 "
+                  f"targ v({output}) val={half!r} {out_edge}=1",
+                  f"meas tran slew_{instance} trig v({output}) val={first!r} {out_edge}=1 "
+                  f"targ v({output}) val={last!r} {out_edge}=1",
+                  f"meas tran charge_{instance} integ i(vin_{instance}) from={start!r} to={end!r}",
+                  f"meas tran supply_{instance} integ i(vdd_{instance}) from={start!r} to={end!r}",
+                  f"meas tran out_{instance} find v({output}) at={end!r}"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -238,9 +242,8 @@ def arc_figures(point, values, leakage):
     out_up, out_down = edges(point.sense)
     low, high = leakage
     figures = {}
-    for input_edge, out_edge, start, before, after, sign in (
-            ("up", out_up, times["rise_at"], low, high, 1),
-            ("down", out_down, times["fall_at"], high, low, -1)):
+    for input_edge, out_edge, before, after, sign in (("up", out_up, low, high, 1),
+                                                      ("down", out_down, high, low, -1)):
         rail = vdd if out_edge == "rise" else 0.0
         level = values[f"out_{input_edge}"]
         if abs(level - rail) > SETTLED * vdd:
