@@ -293,6 +293,9 @@ fs       0.099 V       0.134 V
   sf, and 0.97 to 1.26 times at ss and fs.
 - Neither divides at sf and 0.2 V, and sf sets the lowest supply of both,
   so the die's lowest supply from the flip-flop is 0.212 V with ours.
+  This floor is that of nominal devices and leaves no margin for device
+  mismatch. With mismatch, wilt_dfrbp_1 fails to capture or divide at sf
+  and 0.212 V, and so do the chain and ring_central's divider.
 - The study's clock is eight times the function bench's because the bench
   scales its period by vdd over the summed on-currents, which favours sf
   and fs. At sf and 0.35 V our flip-flop missed captures at the bench's

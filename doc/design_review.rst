@@ -376,3 +376,11 @@ its row in ``signoff/pending``.
      - wrong result on silicon
      - Each input edge drives its own instance from its operating point.
      - ``tests/test_characterise.py``
+   * - 35
+     - The die's lowest supply read as working with mismatch, and
+       ring_central.v run without specify delays, which stops simulated
+       time.
+     - wrong result
+     - Both notes say 0.212 V is nominal only and the model needs
+       ``-gspecify``.
+     - Central cells, Test structures

@@ -177,7 +177,9 @@ Row                  Max   Figure
 
 Both rows run at 1.2 V and at 0.212 V, the die's lowest supply (the
 flip-flop's floor at sf in ``make flipflop-study``, rounded up to the
-millivolt), at tt, ss, sf and fs. In the run above:
+millivolt), at tt, ss, sf and fs. That floor holds for nominal devices
+only, as the note Central cells says under Toggle limit and lowest supply.
+In the run above:
 
 ======  ==========  =========  ============  ==================
 Corner  Supply (V)  Period     Wrong bits    Worst level (%)
@@ -250,6 +252,10 @@ Row 0 runs from the enable to the tap inverter and then divider stages 1
 to 4, and row 1 runs back from the right with divider stages 5 to 8 and
 the rest of the ring, its cells mirrored, so the loop closes at the left
 end and every Q meets the next stage's CLK in the neighbouring cell.
+
+``structures/verilog/ring_central.v`` oscillates only with the cells'
+specify delays (``iverilog -gspecify``); without them the loop has zero
+delay and simulated time stops.
 
 - With the cells mirrored, stage 8's Q faces left, so DIV256 leaves at the
   left end. Its trunk to the right ran 125 um between two RESET_B trunks.
@@ -471,6 +477,7 @@ Row                        Limit     Figure
 
 Every row but ``ring_reset_release`` runs at 1.2 V and at 0.212 V, at
 tt, ss, sf and fs; the period row is a stretch row at tt and ss only.
+The 0.212 V rows hold for nominal devices only (Chain bench above).
 The release row watches the Q nodes, each the clock of the next stage or
 an output. The Q_N nodes sit high at release, where RESET_B's rising edge
 pushes them away from any threshold. In the clean-clone run of e49b478
