@@ -368,9 +368,14 @@ def test_each_input_edge_starts_its_own_instance_at_rest():
     assert instances == [("up", "up_A up_Y up_VDD VSS"), ("down", "down_A down_Y down_VDD VSS")]
 
 
+def oaoi211_arc(pin):
+    (found,) = [each for each in arcs_of("!(D | A & (B | C))") if each.pin == pin]
+    return found
+
+
 def test_side_inputs_are_shared_by_both_instances():
     netlist = EXTRACTED / "wilt_oaoi211_1.spice"
-    (pin_a,) = [each for each in arcs_of("!(D | A & (B | C))") if each.pin == "A"]
+    pin_a = oaoi211_arc("A")
     point = Point("wilt_oaoi211_1", str(netlist), read_ports(netlist, "wilt_oaoi211_1"), TYPICAL, "A",
                   pin_a.sense, pin_a.states[0], SLEWS_NS[0], LOADS_PF[0], (0, 0), 1.0, 1.0)
     deck = arc_deck(point, models_path())
@@ -426,7 +431,7 @@ def settled_rise(tmp_path_factory):
     ports = read_ports(netlist, "wilt_oaoi211_1")
     timing = arc(SETTLED_LIBERTY.read_text(), "wilt_oaoi211_1", "A", "timing")
     slews, loads, _ = table(timing, "cell_rise")
-    (pin_a,) = [each for each in arcs_of("!(D | A & (B | C))") if each.pin == "A"]
+    pin_a = oaoi211_arc("A")
     folder = tmp_path_factory.mktemp("settled")
     found = []
     for number, state in enumerate(pin_a.states):

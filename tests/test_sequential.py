@@ -9,7 +9,7 @@ from liberty_tables import attribute, group, groups, table
 
 from wilt.characterise import CharacteriseError, sequential
 from wilt.characterise.corners import Corner
-from wilt.characterise.library import Register, characterise
+from wilt.characterise.library import Register, characterise, pulse_widths
 from wilt.ngspice import Runs, parse_values, run_deck
 
 CORNER = Corner("typ", "tt", 1.2, 25.0)
@@ -152,7 +152,6 @@ def pulse_searches(order):
 
 @pytest.mark.parametrize("order", ["forward", "reversed"])
 def test_each_pulse_width_is_the_greatest_of_its_searches(order):
-    from wilt.characterise.library import pulse_widths
     found = pulse_widths("wilt_dfrbp_1", pulse_searches(order))
     greatest = {}
     for number, kind in enumerate(kind for kind in sequential.KINDS.values() if kind.pulse):
@@ -161,7 +160,6 @@ def test_each_pulse_width_is_the_greatest_of_its_searches(order):
 
 
 def test_a_pulse_width_with_no_search_is_refused():
-    from wilt.characterise.library import pulse_widths
     searches = {name: values for name, values in pulse_searches("forward").items()
                 if sequential.KINDS[name].width != "pulse_clear_low"}
     with pytest.raises(CharacteriseError, match="wilt_dfrbp_1: no search of pulse_clear_low"):

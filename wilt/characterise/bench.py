@@ -159,7 +159,7 @@ def edges(sense):
 # point. The inner nodes of a stack leak to rest over nanoseconds, so an edge
 # a window after the opposite one starts with them still charged and runs
 # fast.
-INSTANCES = ("up", "down")
+INSTANCES = {"up": "rise", "down": "fall"}   # instance: its input edge
 
 
 def schedule(point):
@@ -181,7 +181,6 @@ def arc_deck(point, models, marks=()):
     sides = dict(point.state)
     outputs = dict(zip(INSTANCES, edges(point.sense)))
     half, low, high = DELAY_SHARE * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
-    levels = {"up": (0.0, vdd), "down": (vdd, 0.0)}
 
     def net(instance, port):
         return port if port in sides or port == "VSS" else f"{instance}_{port}"
@@ -196,8 +195,8 @@ def arc_deck(point, models, marks=()):
         "vss VSS 0 0",
     ]
     lines += [f"vside_{pin} {pin} 0 {vdd if value else 0.0!r}" for pin, value in sides.items()]
-    for instance in INSTANCES:
-        before, after = levels[instance]
+    for instance, edge in INSTANCES.items():
+        before, after = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
         lines += [f"vdd_{instance} {instance}_VDD 0 {vdd!r}",
                   f"vin_{instance} {instance}_{point.pin} 0 pwl(0 {before!r} {start!r} {before!r} "
                   f"{start + ramp!r} {after!r})",
@@ -209,7 +208,7 @@ def arc_deck(point, models, marks=()):
               ".control",
               "set num_threads=1",
               f"tran {times['step']!r} {times['stop']!r} 0 {times['step']!r}"]
-    for instance, edge in zip(INSTANCES, ("rise", "fall")):
+    for instance, edge in INSTANCES.items():
         output, out_edge = f"{instance}_{OUTPUT}", outputs[instance]
         first, last = (low, high) if out_edge == "rise" else (high, low)
         lines += [f"meas tran delay_{instance} trig v({instance}_{point.pin}) val={half!r} {edge}=1 "
